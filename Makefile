@@ -1,0 +1,39 @@
+# KAKRI: `make` runs the whole circuit at typical, `make test` runs the tests and the sign-off.
+
+CONFIG := signoff/kakri.toml
+CORNER ?= tt
+BENCHES := trim wake thd noise supply sleep loop startup
+TRIM_TABLE := $(CURDIR)/rtl/kakri_trim.hex
+
+.PHONY: all sim rtl test pytest signoff pending clean
+
+all: sim
+
+rtl: build/rtl/kakri_seq.vvp
+
+build/rtl/kakri_seq.vvp: rtl/kakri_seq.sv rtl/kakri_trim.hex
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ -P kakri_seq.TRIM_TABLE=\"$(TRIM_TABLE)\" rtl/kakri_seq.sv
+
+sim: rtl
+	@for bench in $(BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner $(CORNER) --out build/signoff/sim-$$bench || exit 1; \
+	done
+
+# The pending list is printed whatever the verdict, then the verdict decides.
+test: rtl
+	python3 -m pytest -q tests
+	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

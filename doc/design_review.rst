@@ -1,0 +1,154 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation; no
+circuit was simulated for it. Each fault found is listed with its failing case,
+its severity, what was changed and the bench or run that covers it. Benches
+named here are in ``tb/`` and run under ``signoff run signoff/kakri.toml``
+unless the entry says otherwise. Where the covering part is not built yet, the
+entry says so and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Trim range at ss with the passives high: 8 + code on a 4-bit DAC reaches only 1.20x where 1.27x is
+       needed, so fc sticks near 3.78 kHz (3.52 kHz at 105 C). The fast side wastes 7% of range.
+     - blocks cutoff and settling
+     - 6-bit DAC, I_VF = (16 + dac) x I_unit, mapped from ``trim[3:0]`` by a 16-entry table that covers
+       0.716x to 1.359x in steps of 4.9% at most
+     - ``trim`` at every corner prints the code and the cutoff; ``tests/test_benches.py`` checks the
+       table's span and steps. The crossing run with passives high at ff, 105 C is not run yet (pending).
+   * - 2
+     - Headroom at ss_cold: the ss corner narrows a 0.42 um device by 12%, so VF would need 3.05 V, above
+       ``vdda``, and fc falls to 3.61 kHz.
+     - blocks cutoff and settling at ss_cold
+     - resistor devices 1.6 um wide, S about 1.3 V at typical, a VF output stage that reaches within 0.1 V
+       of ``vdda``. At ss_cold VF clips about 70 mV short and fc sits a few percent low, which is accepted.
+     - ``headroom`` at ss_cold (VF, output-stage margin and every core device's region), recorded in
+       ``doc/notes/bias-and-vf.md``; ``trim`` and ``wake`` at ss_cold
+   * - 3
+     - Native ``vf`` devices keep their body at ``vss``, so their threshold follows the signal and HD2 is
+       about -33 dB.
+     - blocks THD if taken
+     - ``vf`` devices stay g5v0d10v5 in isolated p-wells with body tied to source
+     - ``thd`` with 8 mismatch samples at typical
+   * - 4
+     - Settling at ss_cold: with VF at the rail, boosting I_VF alone speeds the poles by 1.03x, and settling
+       takes 254 to 268 us.
+     - blocks settling
+     - BOOST doubles I_VF and bypasses half of every series stack, in the resistors and in the VF diodes,
+       so VF stays put and R halves at every corner. The analog enable follows ``en`` directly.
+     - ``wake`` at every corner
+   * - 5
+     - Returning each current only to the opposite terminal leaves a bare square term, because a ``vss``
+       device's current flows through neither terminal; ``out`` moves by hundreds of millivolts.
+     - blocks every row
+     - six returned currents per resistor: two copies of each ``vss`` device, one of each ``vf`` device
+     - ``fres_dc`` (current against V1 - V2 at three common modes, current at zero volts)
+   * - 6
+     - Nodes A and B have no DC path while disabled and Cf keeps the last burst's charge, which adds 20 to
+       95 us of settling.
+     - blocks settling
+     - ``out``, A and B clamped to ``vcm`` while disabled and until ``run`` rises
+     - ``wake``, two bursts in opposite directions
+   * - 7
+     - ``wake.gain`` taken from the enable step reads 0.5, and taken from a small signal fails on offset.
+     - function rows measure the wrong quantity
+     - a second 0.5 V step after ``ready``; the gain is the ratio of the settled changes
+     - ``wake`` (``gain``), ``tests/test_benches.py``
+   * - 8
+     - ``ready`` rises at 211 us at ss_cold while ``out`` enters the 5 mV band at 237 us.
+     - blocks the meaning of ``ready``
+     - the TRIM count is set from the slowest corner with margin
+     - ``wake`` prints the output error at the rise of ``ready`` and after it, held by the project row
+       ``ready_error``
+   * - 9
+     - Power-up with ``en`` already high leaves the sequencer's state and synchronisers uncleared: X in
+       Icarus, and ``ready`` can start high in silicon.
+     - blocks the reset test and start-up
+     - a ``vddl`` power-on clear in ``kakri_shift`` clears ``kakri_seq``; the state machine has a default
+       branch to IDLE
+     - ``startup`` ramps both supplies with ``en`` high; the Icarus reset test is not built yet (pending)
+   * - 10
+     - THD at typical sits on a cliff: at S = 1.20 V the ``vf`` device cuts off above 2.0 V, and a 3% low
+       trim drops THD from about -53 dB to -45 dB.
+     - blocks THD at the edge of trim
+     - S about 1.3 V at typical
+     - ``thd``; the THD run at the trim codes either side of nominal is not run yet (pending)
+   * - 11
+     - Noise: the folded sources, mirrors and core devices put 10 to 15 uS of current noise on each
+       terminal, and short folded sources add flicker.
+     - likely blocks noise
+     - a noise budget by block; every signal-path mirror and source at least 20 um long; folded sources
+       sized for the normal current with switched boost legs
+     - ``noise`` at every corner; the per-device budget in ``doc/notes/floating-resistor.md``
+   * - 12
+     - Rbias drift: with its second-order coefficient, fc moves +2.9% at -40 C and -4.5% at 105 C.
+     - degrades cutoff margin
+     - numbers corrected, worst case -7.6% at ff_hot
+     - ``trim`` at ff_hot
+   * - 13
+     - A clocked supply lift for the VF stage has no DC solution, so every operating-point bench would
+       pass falsely while the pumped circuit ran near 5.5 kHz.
+     - blocks five rows with false passes
+     - no lift; every block has a DC operating point; VF clipping at ss_cold accepted
+     - ``trim`` and ``noise`` at ss_cold; ``wake`` gain against ``trim`` at the same corner
+   * - 14
+     - Boosting by raising VF: at the end of BOOST ``vf`` falls slowly while the folded legs have already
+       dropped, pushing ``out`` about 10 mV off, and ``vf`` restarts from 0 V after power-down.
+     - blocks settling and the error at ``ready``
+     - boost by stack bypass at constant VF; a ``vf`` precharge within 15 us of ``en``
+     - ``wake`` prints the output error at the end of BOOST and at ``ready``
+   * - 15
+     - Releasing the clamps from a latch in ``kakri_shift`` gives two DC solutions, and an operating
+       point in the clamped state leaves the AC and loop benches with no loop.
+     - blocks the static benches
+     - ``run`` from ``kakri_seq``, set on entering BOOST and cleared by ``en`` low or the power-on clear;
+       static decks drive it high
+     - ``trim`` and ``loop`` print the DC level of ``out``; the logic bench is not built yet (pending)
+   * - 16
+     - A 16-entry table on a plain 6-bit DAC cannot step below 5.1% over 0.73x to 1.35x.
+     - low
+     - I_VF = (16 + dac) x I_unit
+     - ``trim`` prints the code and the cutoff at every corner; ``tests/test_benches.py``
+
+A second reading of the plan and the specification raised three more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - At 3.0 V the VF generator clips at about 2.90 V at every temperature, not only at -40 C. A slow
+       part trimmed at 27 C and 3.3 V then needs VF near 3.17 V and loses about 18% of fc at 3.0 V,
+       and more at 105 C. The locked corners try 3.0 V only at -40 C.
+     - blocks cutoff at low supply
+     - not fixed yet: a pumped rail has no operating point (case 13), and the topology puts VF at 2VT + S
+       whatever the sizes
+     - the project rows ``cutoff_low_supply`` (3.0 V at 27 C and 105 C, every corner's process)
+   * - 18
+     - Mismatch between the normal and the boost legs leaves a net current at B when BOOST ends, so
+       ``out`` can move several millivolts and ``ready`` can rise outside the band. ``wake`` ran without
+       mismatch.
+     - blocks the meaning of ``ready``
+     - ``wake`` reports the largest output error from ``ready`` to the next input step
+     - the project row ``ready_error``; its mismatch run is not built yet (pending)
+   * - 19
+     - ``dac`` could stay at its cleared value until TRIM, so the precharge and BOOST would run at 16
+       units instead of about 39.
+     - blocks BOOST and the precharge
+     - ``kakri_seq`` puts the table's code on ``dac`` from the rise of ``en`` until ``en`` falls, and
+       leaving BOOST changes only ``boost``
+     - ``wake`` (the whole circuit with the RTL); the logic bench is not built yet (pending)

@@ -1,0 +1,47 @@
+KAKRI disabled supply current, clock running
+.include ip/kakri_analog.spice
+
+* supplies and references
+vvdda vdda 0 {vdd}
+vvddl vddl 0 {vddl}
+vvcm vcm_source 0 1.65
+rvcm vcm_source vcm 100
+
+* input held off centre, so the clamps carry what they can
+vsig sig 0 1.90
+rsig sig vin 1k
+cout out 0 5p
+
+* pins: en low, trim at the middle code
+ven en 0 0
+vclk clk 0 pulse(0 {vddl} 0.25u 2n 2n 498n 1u)
+vtrim3 trim3 0 {vddl}
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+cready ready 0 50f
+
+xdut vin vcm out en run_l boost_l dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 bias_ok_l por_l vdda vddl 0 kakri_analog
+
+* sequencer
+.model kakri_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kakri_seq.vvp"]
+* One threshold, mid-rail at every corner: a band between in_low and in_high reads as X, and
+* Verilog counts 0 to X to 1 as two rising clock edges.
+.model to_logic adc_bridge in_low=0.9 in_high=0.9
+.model to_analog dac_bridge out_low=0 out_high={vddl} t_rise=2n t_fall=2n
+ain [clk en trim3 trim2 trim1 trim0 bias_ok_l por_l] [clk_d en_d trim3_d trim2_d trim1_d trim0_d bias_ok_d por_d] to_logic
+aseq [clk_d en_d trim3_d trim2_d trim1_d trim0_d bias_ok_d por_d] [run_d boost_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d ready_d] kakri_seq
+aout [run_d boost_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d ready_d] [run_l boost_l dac_l5 dac_l4 dac_l3 dac_l2 dac_l1 dac_l0 ready] to_analog
+
+* Take the current from a transient: a failed operating point would hide in it otherwise.
+.control
+save i(vvdda) i(vvddl)
+tran 0.1u 60u 0 0.25u
+meas tran supply_a avg i(vvdda) from=40u to=60u
+meas tran logic_a avg i(vvddl) from=40u to=60u
+let disabled_na = -supply_a*1e9
+let disabled_logic_na = -logic_a*1e9
+echo "disabled_na = $&disabled_na"
+echo "disabled_logic_na = $&disabled_logic_na"
+.endc
+.end

@@ -1,0 +1,72 @@
+"""Settling, gain and the output error at the sequencer's edges, from the wake bench."""
+
+import os
+import sys
+from pathlib import Path
+
+import measure
+
+BAND = 5e-3
+BURSTS = (
+    # en rise, window for the settled level, next input step (s)
+    {"start": 10e-6, "final": (280e-6, 305e-6), "next": 310e-6},
+    {"start": 700e-6, "final": (960e-6, 990e-6), "next": 990e-6},
+)
+GAIN_BEFORE = (280e-6, 305e-6)
+GAIN_AFTER = (630e-6, 655e-6)
+
+
+def burst_figures(columns, start, final_window, next_step, logic_high):
+    time, out = columns["scale"], columns["out"]
+    final = measure.mean_between(time, out, *final_window)
+    settle = measure.settling_time(time[time <= final_window[1]], out[time <= final_window[1]], start, final, BAND)
+    boost_rise = measure.first_rise(time, columns["boost"], logic_high / 2, after=start)
+    inverted = -columns["boost"]
+    boost_end = measure.first_rise(time, inverted, -logic_high / 2, after=boost_rise)
+    ready = measure.first_rise(time, columns["ready"], logic_high / 2, after=start)
+    return {
+        "settle_us": settle * 1e6,
+        "ready_us": (ready - start) * 1e6,
+        "boost_end_us": (boost_end - start) * 1e6,
+        "error_boost_end_mv": abs(measure.value_at(time, out, boost_end) - final) * 1e3,
+        "error_ready_mv": abs(measure.value_at(time, out, ready) - final) * 1e3,
+        "error_after_ready_mv": measure.largest_error(time, out, ready, next_step, final) * 1e3,
+    }
+
+
+def worst(bursts):
+    """The worse of the bursts for each figure: every figure here is worse when larger."""
+    return {name: max(burst[name] for burst in bursts) for name in bursts[0]}
+
+
+def figures(columns, logic_high):
+    bursts = [burst_figures(columns, burst["start"], burst["final"], burst["next"], logic_high) for burst in BURSTS]
+    time = columns["scale"]
+    gain = measure.gain(
+        measure.mean_between(time, columns["vin"], *GAIN_BEFORE),
+        measure.mean_between(time, columns["vin"], *GAIN_AFTER),
+        measure.mean_between(time, columns["out"], *GAIN_BEFORE),
+        measure.mean_between(time, columns["out"], *GAIN_AFTER),
+    )
+    result = worst(bursts)
+    result["gain"] = abs(gain)
+    result["inverting"] = 1.0 if gain < 0 else 0.0
+    return result
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    logic_high = float(os.environ.get("SIGNOFF_VDDL", "1.8"))
+    try:
+        columns = measure.read_columns(folder / "wake_wave.txt", ["out", "vin", "boost", "ready"])
+        result = figures(columns, logic_high)
+    except measure.MeasureError as error:
+        print(f"error: wake: {error}")
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

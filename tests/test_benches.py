@@ -1,0 +1,92 @@
+import math
+
+import numpy as np
+import pytest
+
+import measure
+import trim_table
+import wake_post
+
+
+def butterworth_step(time, f0):
+    zeta = 1 / math.sqrt(2)
+    omega = 2 * math.pi * f0
+    damped = omega * math.sqrt(1 - zeta * zeta)
+    time = np.clip(time, 0, None)
+    return 1 - np.exp(-zeta * omega * time) * (np.cos(damped * time) + zeta / math.sqrt(1 - zeta * zeta) * np.sin(damped * time))
+
+
+def wake_record(first_f0, second_f0):
+    """Two bursts and a gain step, each a Butterworth step response from rest at 1.65 V."""
+    time = np.linspace(0, 990e-6, 99001)
+    out = np.full_like(time, 1.65)
+    vin = np.full_like(time, 1.90)
+    first = (time >= 10e-6) & (time < 310e-6)
+    out[first] = 1.65 + 0.25 * butterworth_step(time[first] - 10e-6, first_f0)
+    vin[first] = 1.40
+    gain_step = (time >= 310e-6) & (time < 660e-6)
+    out[gain_step] = 1.90 - 0.5 * butterworth_step(time[gain_step] - 310e-6, 4000)
+    second = time >= 700e-6
+    out[second] = 1.65 - 0.25 * butterworth_step(time[second] - 700e-6, second_f0)
+    boost = np.where(((time > 30e-6) & (time < 170e-6)) | ((time > 720e-6) & (time < 860e-6)), 1.8, 0.0)
+    ready = np.where(((time > 210e-6) & (time < 660e-6)) | (time > 900e-6), 1.8, 0.0)
+    return {"scale": time, "out": out, "vin": vin, "boost": boost, "ready": ready}
+
+
+def test_wake_settling_takes_the_slower_burst():
+    # the slower burst must decide, whichever of the two it is
+    # A Butterworth enters a 2% band for good after 237.2 us at 4 kHz, scaling as 1/f0. The
+    # settled level comes from a window 270 us after the step, about 0.2 mV short at 6 kHz.
+    slow_first = wake_post.figures(wake_record(6000, 8000), 1.8)
+    slow_second = wake_post.figures(wake_record(8000, 6000), 1.8)
+    assert slow_first["settle_us"] == pytest.approx(237.2 * 4 / 6, abs=1.5)
+    assert slow_second["settle_us"] == pytest.approx(237.2 * 4 / 6, abs=1.5)
+
+
+def test_wake_gain_and_edges():
+    result = wake_post.figures(wake_record(8000, 8000), 1.8)
+    assert result["settle_us"] == pytest.approx(118.6, abs=0.5)
+    assert result["gain"] == pytest.approx(1.0, abs=2e-3)
+    assert result["inverting"] == 1.0
+    assert result["ready_us"] == pytest.approx(200.0, abs=0.1)
+    assert result["boost_end_us"] == pytest.approx(160.0, abs=0.1)
+    at_boost_end, at_ready = abs(0.25 * butterworth_step(np.array([160e-6, 200e-6]), 8000) - 0.25) * 1e3
+    assert result["error_boost_end_mv"] == pytest.approx(at_boost_end, abs=0.02)
+    assert result["error_ready_mv"] == pytest.approx(at_ready, abs=0.02)
+    assert result["error_after_ready_mv"] == pytest.approx(at_ready, abs=0.02)
+
+
+def test_worst_in_both_orders():
+    low = {"settle_us": 120.0, "error_ready_mv": 3.0}
+    high = {"settle_us": 140.0, "error_ready_mv": 1.0}
+    assert wake_post.worst([low, high]) == {"settle_us": 140.0, "error_ready_mv": 3.0}
+    assert wake_post.worst([high, low]) == {"settle_us": 140.0, "error_ready_mv": 3.0}
+
+
+def test_wake_never_ready():
+    record = wake_record(4000, 4000)
+    record["ready"] = np.zeros_like(record["ready"])
+    with pytest.raises(measure.MeasureError):
+        wake_post.figures(record, 1.8)
+
+
+def test_trim_table_spacing():
+    # fc follows sqrt(16 + code): the table covers 0.73x to 1.35x with steps under 4.9%
+    codes = trim_table.read()
+    ratios = [math.sqrt((16 + code) / (16 + codes[trim_table.MIDDLE])) for code in codes]
+    assert ratios[0] <= 0.73 and ratios[-1] >= 1.35
+    assert max(b / a for a, b in zip(ratios, ratios[1:])) < 1.049
+    assert trim_table.bits(23) == [1, 1, 1, 0, 1, 0]
+
+
+@pytest.mark.parametrize("text", ["04\n" * 15, "04\n" * 15 + "zz\n", "04\n" * 15 + "40\n", ""])
+def test_trim_table_garbled(tmp_path, text):
+    path = tmp_path / "table.hex"
+    path.write_text(text)
+    with pytest.raises(trim_table.TableError):
+        trim_table.read(path)
+
+
+def test_trim_table_missing(tmp_path):
+    with pytest.raises(trim_table.TableError):
+        trim_table.read(tmp_path / "absent.hex")

@@ -1,0 +1,170 @@
+import math
+
+import numpy as np
+import pytest
+
+import measure
+from measure import MeasureError
+
+
+def biquad(frequency, f0, q):
+    """Inverting unity-gain second-order low-pass, as the MFB filter is."""
+    s = 2j * np.pi * np.asarray(frequency) / (2 * np.pi * f0)
+    return -1 / (s * s + s / q + 1)
+
+
+def step_response(time, f0, q):
+    zeta = 1 / (2 * q)
+    omega = 2 * np.pi * f0
+    damped = omega * math.sqrt(1 - zeta * zeta)
+    envelope = np.exp(-zeta * omega * time)
+    return 1 - envelope * (np.cos(damped * time) + zeta / math.sqrt(1 - zeta * zeta) * np.sin(damped * time))
+
+
+def uneven_time(stop, count, seed=3):
+    steps = np.random.default_rng(seed).uniform(0.3, 1.7, count)
+    return np.concatenate([[0.0], np.cumsum(steps) * stop / steps.sum()])
+
+
+# cutoff and attenuation
+
+SWEEP = np.logspace(1, 6, 501)
+
+
+@pytest.mark.parametrize("f0", [2000.0, 4000.0, 8000.0])
+def test_cutoff_of_butterworth_is_f0(f0):
+    assert measure.cutoff_hz(SWEEP, biquad(SWEEP, f0, 1 / math.sqrt(2))) == pytest.approx(f0, rel=2e-3)
+
+
+def test_cutoff_of_peaking_section():
+    # |H|^2 = 1 / ((1 - x^2)^2 + x^2 / Q^2) = 1/2 at x^2 = 1 - 1/(2Q^2) + sqrt((1 - 1/(2Q^2))^2 + 1)
+    q = 2.0
+    a = 1 - 1 / (2 * q * q)
+    expected = 4000 * math.sqrt(a + math.sqrt(a * a + 1))
+    assert measure.cutoff_hz(SWEEP, biquad(SWEEP, 4000, q)) == pytest.approx(expected, rel=2e-3)
+
+
+def test_attenuation_at_40k():
+    # second-order Butterworth: 10 log10(1 + (f/f0)^4)
+    expected = 10 * math.log10(1 + 10.0**4)
+    assert measure.attenuation_db(SWEEP, biquad(SWEEP, 4000, 1 / math.sqrt(2)), 40e3) == pytest.approx(expected, abs=0.05)
+
+
+def test_cutoff_never_crossed():
+    with pytest.raises(MeasureError):
+        measure.cutoff_hz(SWEEP[:100], biquad(SWEEP[:100], 4000, 0.707))
+
+
+def test_attenuation_outside_sweep():
+    with pytest.raises(MeasureError):
+        measure.attenuation_db(SWEEP[:300], biquad(SWEEP[:300], 4000, 0.707), 40e3)
+
+
+# THD
+
+def tone(time, second, third):
+    phase = 2 * np.pi * 1000 * time
+    return 1.65 + 0.4 * (np.sin(phase) + second * np.sin(2 * phase + 0.3) + third * np.sin(3 * phase + 1.1))
+
+
+@pytest.mark.parametrize("second, third", [(0.01, 0.005), (0.005, 0.01), (0.02, 0.0)])
+def test_thd_of_known_tone(second, third):
+    time = uneven_time(6e-3, 60000)
+    expected = -20 * math.log10(math.hypot(second, third))
+    assert measure.thd_db(time, tone(time, second, third), 1000, 4) == pytest.approx(expected, abs=0.1)
+
+
+def test_thd_ignores_the_start():
+    time = uneven_time(6e-3, 60000)
+    signal = tone(time, 0.001, 0.0)
+    signal[time < 1e-3] += 0.3
+    assert measure.thd_db(time, signal, 1000, 4) == pytest.approx(60, abs=0.2)
+
+
+def test_thd_record_too_short():
+    time = uneven_time(2e-3, 20000)
+    with pytest.raises(MeasureError):
+        measure.thd_db(time, tone(time, 0.01, 0), 1000, 4)
+
+
+# settling and gain
+
+def test_settling_of_butterworth():
+    # a 4.0 kHz Butterworth enters a 2% band of its excursion for good after 237.2 us
+    time = uneven_time(700e-6, 70000)
+    start = 20e-6
+    response = np.where(time < start, 1.65, 1.65 + 0.25 * step_response(np.clip(time - start, 0, None), 4000, 1 / math.sqrt(2)))
+    assert measure.settling_time(time, response, start, 1.90, 5e-3) * 1e6 == pytest.approx(237.2, abs=0.3)
+
+
+def test_settling_downward_and_twice_as_fast():
+    time = uneven_time(700e-6, 70000)
+    response = 1.65 - 0.25 * step_response(time, 8000, 1 / math.sqrt(2))
+    assert measure.settling_time(time, response, 0.0, 1.40, 5e-3) * 1e6 == pytest.approx(118.6, abs=0.3)
+
+
+def test_settling_not_reached():
+    time = uneven_time(100e-6, 10000)
+    with pytest.raises(MeasureError):
+        measure.settling_time(time, 1.65 + 0.25 * step_response(time, 4000, 0.707), 0.0, 1.90, 5e-3)
+
+
+def test_gain_sign_and_size():
+    assert measure.gain(1.40, 1.90, 1.90, 1.40) == pytest.approx(-1.0)
+    assert measure.gain(1.90, 1.40, 1.40, 1.90) == pytest.approx(-1.0)
+    assert measure.gain(1.40, 1.90, 1.80, 1.55) == pytest.approx(-0.5)
+    with pytest.raises(MeasureError):
+        measure.gain(1.40, 1.40, 1.90, 1.40)
+
+
+def test_mean_and_value():
+    time = np.linspace(0, 1, 101)
+    assert measure.mean_between(time, 2 * time, 0.5, 1.0) == pytest.approx(1.5)
+    assert measure.value_at(time, 2 * time, 0.25) == pytest.approx(0.5)
+    with pytest.raises(MeasureError):
+        measure.mean_between(time, time, 0.5, 1.5)
+
+
+def test_largest_error():
+    time = np.linspace(0, 10, 1001)
+    signal = 1.0 + np.where(time < 5, 0.02, -0.03) * np.exp(-time)
+    assert measure.largest_error(time, signal, 0.0, 10.0, 1.0) == pytest.approx(0.02, rel=1e-3)
+    assert measure.largest_error(time, signal, 5.0, 10.0, 1.0) == pytest.approx(0.03 * math.exp(-5), rel=1e-2)
+    with pytest.raises(MeasureError):
+        measure.largest_error(time, signal, 5.0, 11.0, 1.0)
+
+
+def test_first_rise():
+    time = np.linspace(0, 10, 1001)
+    signal = np.where((time > 2) & (time < 4), 1.8, 0.0) + np.where(time > 7, 1.8, 0.0)
+    assert measure.first_rise(time, signal, 0.9) == pytest.approx(2.0, abs=0.02)
+    assert measure.first_rise(time, signal, 0.9, after=5) == pytest.approx(7.0, abs=0.02)
+
+
+# input files
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 1.0 0 2.0\n1e-6 1.1 1e-6 2.1\n")
+    columns = measure.read_columns(path, ["out", "vin"])
+    assert columns["scale"][1] == pytest.approx(1e-6)
+    assert columns["vin"][1] == pytest.approx(2.1)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_columns(tmp_path / "absent.txt", ["out"])
+
+
+@pytest.mark.parametrize("text", [
+    "0 1.0 0 2.0\n1e-6 garbled 1e-6 2.1\n",
+    "0 1.0 0\n1e-6 1.1 1e-6\n",
+    "0 1.0 0 2.0\n",
+    "0 1.0 0 nan\n1e-6 1.1 1e-6 2.1\n",
+    "",
+])
+def test_garbled_file(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_columns(path, ["out", "vin"])
