@@ -8,7 +8,7 @@
 // The trim code from the table is on dac for the whole burst, boost included.
 module kakri_seq #(
     parameter string TRIM_TABLE = "kakri_trim.hex",
-    parameter int PRECHARGE_CYCLES = 8,
+    parameter int PRECHARGE_CYCLES = 12,
     parameter int BOOST_CYCLES = 140,
     parameter int TRIM_CYCLES = 40
 ) (

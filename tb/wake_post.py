@@ -1,5 +1,6 @@
 """Settling, gain and the output error at the sequencer's edges, from the wake bench."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -19,7 +20,10 @@ GAIN_AFTER = (630e-6, 655e-6)
 def burst_figures(columns, start, final_window, next_step, logic_high):
     time, out = columns["scale"], columns["out"]
     final = measure.mean_between(time, out, *final_window)
-    settle = measure.settling_time(time[time <= final_window[1]], out[time <= final_window[1]], start, final, BAND)
+    try:
+        settle = measure.settling_time(time[time <= final_window[1]], out[time <= final_window[1]], start, final, BAND)
+    except measure.MeasureError:
+        settle = math.inf
     boost_rise = measure.first_rise(time, columns["boost"], logic_high / 2, after=start)
     inverted = -columns["boost"]
     boost_end = measure.first_rise(time, inverted, -logic_high / 2, after=boost_rise)
@@ -64,7 +68,10 @@ def main():
         print(f"error: wake: {error}")
         return 1
     for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+        if math.isinf(value):
+            print(f"{name}: not measured, the output is still outside the band at the end of its burst")
+        else:
+            print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -63,6 +63,15 @@ def test_worst_in_both_orders():
     assert wake_post.worst([high, low]) == {"settle_us": 140.0, "error_ready_mv": 3.0}
 
 
+def test_wake_never_settles():
+    record = wake_record(8000, 8000)
+    late = record["scale"] > 900e-6
+    record["out"][late] += 0.02 * np.sin(2 * np.pi * 20e3 * record["scale"][late])
+    result = wake_post.figures(record, 1.8)
+    assert math.isinf(result["settle_us"])
+    assert result["gain"] == pytest.approx(1.0, abs=2e-3)
+
+
 def test_wake_never_ready():
     record = wake_record(4000, 4000)
     record["ready"] = np.zeros_like(record["ready"])
