@@ -1,0 +1,118 @@
+"""Types out ip/kakri_fres.spice, whose stacks and mirrors repeat."""
+
+from pathlib import Path
+
+P = dict(
+    wpm=3, lpm=20, kpm=2,   # pmos mirrors of the vss devices, 2 in series
+    wnm=1, lnm=20, knm=3,   # nmos mirrors of the vss devices, 3 in series
+    wpf=6, lpf=20, kpf=2,   # folded source, 2 in series
+    wnf=1.2, lnf=20,        # fold sinks
+    wnd=4, lnd=20, ks=4,    # ibias diode and fold sinks, 4 in series
+    wpr=1.5,                # pb reference diode
+    wpc=4, lpc=2,           # pmos cascodes and common gates
+    wnc=2, lnc=2,           # nmos cascodes
+    kcn=16, wcn=1,          # vcn stack
+    kcp=3, wcp=1,           # vcp stack
+    kbq=3, wne=1,
+)
+
+
+def mos(name, d, g, s, b, typ, w, l, nf=None):
+    t = 'sky130_fd_pr__nfet_g5v0d10v5' if typ == 'n' else 'sky130_fd_pr__pfet_g5v0d10v5'
+    w = float(w); l = float(l)
+    ad = round(w * 0.29, 4); pp = round(2 * (w + 0.29), 4)
+    return f"{name} {d} {g} {s} {b} {t} w={w:g} l={l:g} ad={ad:g} as={ad:g} pd={pp:g} ps={pp:g}"
+
+def dev(name, d, g, s, b, typ, w, l, k):
+    if k == 1:
+        return [mos(name, d, g, s, b, typ, w, l)]
+    lines, _ = stack(name[1:], d, g, s, b, k, typ, w, l)
+    return lines
+
+def stack(prefix, d, g, s, b, n, typ, w, l):
+    """n series devices, drain d at top, source s at bottom; returns lines, node names bottom..top"""
+    nodes = [s] + [f"{prefix}_{i}" for i in range(1, n)] + [d]
+    out = []
+    for i in range(n, 0, -1):
+        out.append(mos(f"x{prefix}_{i}", nodes[i], g, nodes[i-1], b, typ, w, l))
+    return out, nodes
+
+L = []
+L.append("* linearised MOS floating resistor")
+L.append("* Typed out by ip/kakri_fres.py: edit the script, not this file.")
+L.append(".subckt kakri_fres n1 n2 vf ibias boost boostb pd pdb vdda vss")
+L.append("")
+heads = {"m1": ["* square-law stacks, equal to the VF generator's diodes",
+                 "* m1 and m4 each sit in an isolated p-well tied to the stack source",
+                 "* boost shorts the lower half of every stack"],
+         "m3": []}
+for name, d, g, s in (("m1", "x1", "vf", "n1"), ("m4", "x4", "vf", "n2"),
+                      ("m3", "d3", "n1", "vss"), ("m2", "d2", "n2", "vss")):
+    L += heads.get(name, [])
+    lines, nodes = stack(name, d, g, s, s, 8, 'n', 1.6, 20)
+    L += lines
+    L.append(mos(f"xs{name}", nodes[4], "boost", s, s, 'n', 1, 0.5))
+    L.append("")
+
+# vss-device mirrors
+L.append("* long series mirrors for low gm and flicker, short cascodes")
+for k, gate_terminal, far in (("3", "n1", "n2"), ("2", "n2", "n1")):
+    L.append(f"* i{k} into {far} and out of {gate_terminal}")
+    L += dev(f"xp{k}d", f"s{k}d", f"d{k}", "vdda", "vdda", 'p', P['wpm'], P['lpm'], P['kpm'])
+    L.append(mos(f"xp{k}dc", f"d{k}", "vcp", f"s{k}d", "vdda", 'p', P['wpc'], P['lpc']))
+    L += dev(f"xp{k}a", f"s{k}a", f"d{k}", "vdda", "vdda", 'p', P['wpm'], P['lpm'], P['kpm'])
+    L.append(mos(f"xp{k}ac", far, "vcp", f"s{k}a", "vdda", 'p', P['wpc'], P['lpc']))
+    L += dev(f"xp{k}b", f"s{k}b", f"d{k}", "vdda", "vdda", 'p', P['wpm'], P['lpm'], P['kpm'])
+    L.append(mos(f"xp{k}bc", f"h{k}", "vcp", f"s{k}b", "vdda", 'p', P['wpc'], P['lpc']))
+    L.append(mos(f"xn{k}dc", f"h{k}", "vcn", f"t{k}d", "vss", 'n', P['wnc'], P['lnc']))
+    lines, _ = stack(f"n{k}d", f"t{k}d", f"h{k}", "vss", "vss", P['knm'], 'n', P['wnm'], P['lnm'])
+    L.extend(lines)
+    L.append(mos(f"xn{k}oc", gate_terminal, "vcn", f"t{k}o", "vss", 'n', P['wnc'], P['lnc']))
+    lines, _ = stack(f"n{k}o", f"t{k}o", f"h{k}", "vss", "vss", P['knm'], 'n', P['wnm'], P['lnm'])
+    L.extend(lines)
+    L.append("")
+
+# regulated folds
+L.append("* The common gate holds x about 0.6 V below vdda, above VF - VT, and its drain g")
+L.append("* drives the folded source until that carries i1 plus the small sink at g.")
+L.append("* A copy, less a second equal sink, leaves the far terminal through an nmos")
+L.append("* mirror. The loop has one high-impedance node (g), so it needs no compensation.")
+for k, x, far in (("1", "x1", "n2"), ("4", "x4", "n1")):
+    L.append(f"* i{k} out of {far}")
+    L += dev(f"xf{k}", x, f"g{k}", "vdda", "vdda", 'p', P['wpf'], P['lpf'], P['kpf'])
+    L.append(mos(f"xg{k}", f"g{k}", "vcp", x, "vdda", 'p', P['wpc'], P['lpc']))
+    L += dev(f"xe{k}", f"g{k}", "ibias", "vss", "vss", 'n', P['wne'], P['lnf'], P['ks'])
+    L += dev(f"xf{k}c", f"y{k}", f"g{k}", "vdda", "vdda", 'p', P['wpf'], P['lpf'], P['kpf'])
+    L.append(mos(f"xf{k}cc", f"q{k}", "vcp", f"y{k}", "vdda", 'p', P['wpc'], P['lpc']))
+    L += dev(f"xe{k}q", f"q{k}", "ibias", "vss", "vss", 'n', P['wne'], P['lnf'], P['ks'])
+    L.append(mos(f"xq{k}dc", f"q{k}", "vcn", f"r{k}d", "vss", 'n', P['wnc'], P['lnc']))
+    L += dev(f"xq{k}d", f"r{k}d", f"q{k}", "vss", "vss", 'n', P['wnm'], P['lnm'], P['knm'])
+    L.append(mos(f"xq{k}oc", far, "vcn", f"r{k}o", "vss", 'n', P['wnc'], P['lnc']))
+    L += dev(f"xq{k}o", f"r{k}o", f"q{k}", "vss", "vss", 'n', P['wnm'], P['lnm'], P['knm'])
+    L.append("")
+
+L.append("* ibias diode")
+L += dev("xbd", "ibias", "ibias", "vss", "vss", 'n', P['wnd'], P['lnd'], P['ks'])
+L.append("")
+L.append("* vcn")
+lines, _ = stack("bn", "vcn", "vcp", "vdda", "vdda", P['kcp'], 'p', P['wcp'], 20)
+L += lines
+lines, _ = stack("cn", "vcn", "vcn", "vss", "vss", P['kcn'], 'n', P['wcn'], 20)
+L += lines
+L.append("")
+L.append("* vcp")
+lines, _ = stack("bq", "vcp", "ibias", "vss", "vss", P['kbq'], 'n', 1, 20)
+L += lines
+lines, _ = stack("cp", "vcp", "vcp", "vdda", "vdda", P['kcp'], 'p', P['wcp'], 20)
+L += lines
+L.append("")
+L.append("* power down")
+L.append("* Every branch from vdda runs through a PMOS gated by g1, g4 or vcp, so pulling")
+L.append("* those to vdda cuts the block even though n1 and n2 stay clamped at vcm.")
+L.append(mos("xoff1", "ibias", "pd", "vss", "vss", 'n', 1, 0.5))
+L.append(mos("xoff2", "vcn", "pd", "vss", "vss", 'n', 1, 0.5))
+L.append(mos("xoff3", "g1", "pdb", "vdda", "vdda", 'p', 1, 0.5))
+L.append(mos("xoff5", "g4", "pdb", "vdda", "vdda", 'p', 1, 0.5))
+L.append(mos("xoff4", "vcp", "pdb", "vdda", "vdda", 'p', 1, 0.5))
+L.append(".ends")
+Path(__file__).with_suffix(".spice").write_text("\n".join(L) + "\n")
