@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCHES := trim wake thd noise supply sleep loop startup
 TRIM_TABLE := $(CURDIR)/rtl/kakri_trim.hex
 
-.PHONY: all sim rtl test pytest signoff pending clean
+.PHONY: all sim rtl test pytest signoff pending crossings clean
 
 all: sim
 
@@ -24,6 +24,12 @@ sim: rtl
 test: rtl
 	python3 -m pytest -q tests
 	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# Runs outside CI, recorded in the design notes
+crossings: rtl
+	signoff sim tb/crossings/crossings.toml trim --corner ff_hot_passives_high --out build/signoff/crossings-trim
+	signoff sim tb/crossings/crossings.toml thd_trim6 --corner tt --samples 0 --out build/signoff/crossings-thd6
+	signoff sim tb/crossings/crossings.toml thd_trim8 --corner tt --samples 0 --out build/signoff/crossings-thd8
 
 pytest:
 	python3 -m pytest -q tests

@@ -32,7 +32,7 @@ entry says so and the part stands in ``signoff/pending``.
      - resistor devices 1.6 um wide, S about 1.3 V at typical, a VF output stage that reaches within 0.1 V
        of ``vdda``. At ss_cold VF clips about 70 mV short and fc sits a few percent low, which is accepted.
      - ``headroom`` at ss_cold (VF, output-stage margin and every core device's region), recorded in
-       ``doc/notes/bias-and-vf.md``; ``trim`` and ``wake`` at ss_cold
+       the design note *Bias and VF generator*; ``trim`` and ``wake`` at ss_cold
    * - 3
      - Native ``vf`` devices keep their body at ``vss``, so their threshold follows the signal and HD2 is
        about -33 dB.
@@ -56,7 +56,9 @@ entry says so and the part stands in ``signoff/pending``.
      - Nodes A and B have no DC path while disabled and Cf keeps the last burst's charge, which adds 20 to
        95 us of settling.
      - blocks settling
-     - ``out``, A and B clamped to ``vcm`` while disabled and until ``run`` rises
+     - A clamped to ``vcm`` and Cf shorted (``out`` to B) while ``run`` is low, B clamped to ``vcm``
+       while disabled. Once powered, the op-amp holds ``out`` and B at ``vcm`` as a follower, so it
+       never fights a clamp on its own output.
      - ``wake``, two bursts in opposite directions
    * - 7
      - ``wake.gain`` taken from the enable step reads 0.5, and taken from a small signal fails on offset.
@@ -88,7 +90,7 @@ entry says so and the part stands in ``signoff/pending``.
      - likely blocks noise
      - a noise budget by block; every signal-path mirror and source at least 20 um long; folded sources
        sized for the normal current with switched boost legs
-     - ``noise`` at every corner; the per-device budget in ``doc/notes/floating-resistor.md``
+     - ``noise`` at every corner; the per-device budget in the design note *Floating resistor*
    * - 12
      - Rbias drift: with its second-order coefficient, fc moves +2.9% at -40 C and -4.5% at 105 C.
      - degrades cutoff margin
@@ -144,7 +146,8 @@ A second reading of the plan and the specification raised three more cases.
        mismatch.
      - blocks the meaning of ``ready``
      - ``wake`` reports the largest output error from ``ready`` to the next input step
-     - the project row ``ready_error``; its mismatch run is not built yet (pending)
+     - the project rows ``ready_error`` (every corner) and ``ready_error_mismatch`` (8 mismatch samples
+       at typical)
    * - 19
      - ``dac`` could stay at its cleared value until TRIM, so the precharge and BOOST would run at 16
        units instead of about 39.

@@ -12,12 +12,13 @@ vsig sig 0 sin(1.65 0.4 1k 0 0 0)
 rsig sig vin 1k
 cout out 0 5p
 
-* static sequencer levels: enabled, running, not boosted, code 23
+* static sequencer levels: enabled, running, not boosted
+* Code 20 (trim entry 7) is what the trim bench picks at tt, so this is a trimmed part.
 ven en 0 {vddl}
 vrun run_l 0 {vddl}
 vboost boost_l 0 0
-vdac0 dac_l0 0 {vddl}
-vdac1 dac_l1 0 {vddl}
+vdac0 dac_l0 0 0
+vdac1 dac_l1 0 0
 vdac2 dac_l2 0 {vddl}
 vdac3 dac_l3 0 0
 vdac4 dac_l4 0 {vddl}

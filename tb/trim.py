@@ -1,7 +1,7 @@
-"""Trim search and cutoff at one corner.
+"""Trim search, then cutoff (or, with --noise, output noise) at one corner.
 
 The code is chosen at 27 C and 3.3 V at the corner's process and passives, as on
-the tester, then the filter is swept at the corner itself with that code.
+the tester, then the filter is simulated at the corner itself with that code.
 """
 
 import os
@@ -14,7 +14,7 @@ import measure
 import trim_table
 
 TARGET_HZ = 4000.0
-REPORTED = re.compile(r"^out_dc_(trimmed|untrimmed) = |error|abort|too small|singular", re.I)
+REPORTED = re.compile(r"^(out_dc_trimmed|out_dc_untrimmed|noise_uvrms) = |error|abort|too small|singular", re.I)
 ROOT = Path(__file__).resolve().parents[1]
 
 CIRCUIT = """
@@ -42,19 +42,28 @@ def dac_lines(code, prefix):
     return [f"{prefix}vdac{bit} dac_l{bit} 0 {'{vddl}' if level else '0'}" for bit, level in enumerate(trim_table.bits(code))]
 
 
-def sweep_lines(code, name):
+def operating_point_lines(code, name):
     lines = [f"alter vdac{bit} dc = {'$&vddl_volts' if level else '0'}" for bit, level in enumerate(trim_table.bits(code))]
-    lines += ["op", f"let out_dc_{name} = v(out)", f'echo "out_dc_{name} = $&out_dc_{name}"',
-              "ac dec 40 100 100k", "let gain = mag(v(out))", f"wrdata {name}.txt gain"]
-    return lines
+    return lines + ["op", f"let out_dc_{name} = v(out)", f'echo "out_dc_{name} = $&out_dc_{name}"']
 
 
-def deck(header, netlist, codes, title):
+def sweep_lines(code, name):
+    return operating_point_lines(code, name) + ["ac dec 40 100 100k", "let gain = mag(v(out))", f"wrdata {name}.txt gain"]
+
+
+def noise_lines(code, name):
+    return operating_point_lines(code, name) + [
+        "noise v(out) vsig dec 20 20 20k", "setplot noise2", "let noise_uvrms = onoise_total*1e6",
+        'echo "noise_uvrms = $&noise_uvrms"']
+
+
+def deck(header, netlist, runs, title):
+    """One ngspice session: runs is a list of (code, name, lines for that code)."""
     body = [f"* {title}", f".include {header}", f".include {netlist}", f".include {ROOT / 'ip' / 'kakri_analog.spice'}",
-            CIRCUIT.format(dac_sources="\n".join(dac_lines(codes[0][0], ""))),
+            CIRCUIT.format(dac_sources="\n".join(dac_lines(runs[0][0], ""))),
             ".control", "let vddl_volts = @vvddl[dc]"]
-    for code, name in codes:
-        body += sweep_lines(code, name)
+    for code, name, lines in runs:
+        body += lines(code, name)
     body += [".endc", ".end"]
     return "\n".join(body) + "\n"
 
@@ -86,7 +95,7 @@ def cutoff(folder, name):
     return columns["scale"], columns["gain"], measure.cutoff_hz(columns["scale"], columns["gain"])
 
 
-def main():
+def main(noise=False):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -94,18 +103,22 @@ def main():
 
     search_header = folder / "header_trim.spice"
     search_header.write_text(at_trim_conditions(header.read_text()))
-    entries = [(code, f"search{index}") for index, code in enumerate(table)]
+    entries = [(code, f"search{index}", sweep_lines) for index, code in enumerate(table)]
     simulate(folder, "search", deck(search_header, netlist, entries, "trim search at 27 C, 3.3 V"))
-    found = [cutoff(folder, name)[2] for _, name in entries]
+    found = [cutoff(folder, name)[2] for _, name, _ in entries]
     print("search at 27 C, 3.3 V: " + ", ".join(f"trim {index} {value:.1f} Hz" for index, value in enumerate(found)))
     best = min(range(len(table)), key=lambda index: abs(found[index] / TARGET_HZ - 1))
 
-    checks = [(table[best], "trimmed"), (table[trim_table.MIDDLE], "untrimmed")]
+    print(f"trim = {best}")
+    print(f"code = {table[best]}")
+    if noise:
+        simulate(folder, "noise", deck(header, netlist, [(table[best], "trimmed", noise_lines)], "noise at the corner"))
+        return 0
+
+    checks = [(table[best], "trimmed", sweep_lines), (table[trim_table.MIDDLE], "untrimmed", sweep_lines)]
     simulate(folder, "corner", deck(header, netlist, checks, "cutoff at the corner"))
     frequency, gain, trimmed = cutoff(folder, "trimmed")
     untrimmed = cutoff(folder, "untrimmed")[2]
-    print(f"trim = {best}")
-    print(f"code = {table[best]}")
     print(f"cutoff_hz = {trimmed:.1f}")
     print(f"atten_40k_db = {measure.attenuation_db(frequency, gain, 40e3):.2f}")
     print(f"untrimmed_hz = {untrimmed:.1f}")
@@ -115,7 +128,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(noise="--noise" in sys.argv[1:]))
     except (measure.MeasureError, trim_table.TableError) as error:
         print(f"error: trim: {error}")
         sys.exit(1)

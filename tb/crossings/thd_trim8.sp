@@ -1,4 +1,4 @@
-KAKRI output noise, 20 Hz to 20 kHz
+KAKRI THD at trim entry 8, one step above the code trimmed at tt
 .include ip/kakri_analog.spice
 
 * supplies and references
@@ -7,12 +7,13 @@ vvddl vddl 0 {vddl}
 vvcm vcm_source 0 1.65
 rvcm vcm_source vcm 100
 
-* input through its source impedance
-vsig sig 0 dc 1.65 ac 1
+* tone through its source impedance
+vsig sig 0 sin(1.65 0.4 1k 0 0 0)
 rsig sig vin 1k
 cout out 0 5p
 
-* static sequencer levels: enabled, running, not boosted, code 23
+* static sequencer levels: enabled, running, not boosted
+* code 23, trim entry 8
 ven en 0 {vddl}
 vrun run_l 0 {vddl}
 vboost boost_l 0 0
@@ -25,13 +26,11 @@ vdac5 dac_l5 0 0
 
 xdut vin vcm out en run_l boost_l dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 bias_ok_l por_l vdda vddl 0 kakri_analog
 
+* The first 2 ms let the filter settle from its operating point; the last 4 ms are the record.
+.options reltol=1e-4 vntol=1e-7
 .control
-op
-let out_dc_v = v(out)
-echo "out_dc_v = $&out_dc_v"
-noise v(out) vsig dec 20 20 20k
-setplot noise2
-let noise_uvrms = onoise_total*1e6
-echo "noise_uvrms = $&noise_uvrms"
+save v(out) v(vin)
+tran 0.2u 6m 0 0.5u
+wrdata thd_wave.txt v(out) v(vin)
 .endc
 .end

@@ -1,0 +1,36 @@
+KAKRI THD at trim entry 6, one step below the code trimmed at tt
+.include ip/kakri_analog.spice
+
+* supplies and references
+vvdda vdda 0 {vdd}
+vvddl vddl 0 {vddl}
+vvcm vcm_source 0 1.65
+rvcm vcm_source vcm 100
+
+* tone through its source impedance
+vsig sig 0 sin(1.65 0.4 1k 0 0 0)
+rsig sig vin 1k
+cout out 0 5p
+
+* static sequencer levels: enabled, running, not boosted
+* code 17, trim entry 6
+ven en 0 {vddl}
+vrun run_l 0 {vddl}
+vboost boost_l 0 0
+vdac0 dac_l0 0 {vddl}
+vdac1 dac_l1 0 0
+vdac2 dac_l2 0 0
+vdac3 dac_l3 0 0
+vdac4 dac_l4 0 {vddl}
+vdac5 dac_l5 0 0
+
+xdut vin vcm out en run_l boost_l dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 bias_ok_l por_l vdda vddl 0 kakri_analog
+
+* The first 2 ms let the filter settle from its operating point; the last 4 ms are the record.
+.options reltol=1e-4 vntol=1e-7
+.control
+save v(out) v(vin)
+tran 0.2u 6m 0 0.5u
+wrdata thd_wave.txt v(out) v(vin)
+.endc
+.end
