@@ -106,7 +106,9 @@ entry says so and the part stands in ``signoff/pending``.
      - Boosting by raising VF: at the end of BOOST ``vf`` falls slowly while the folded legs have already
        dropped, pushing ``out`` about 10 mV off, and ``vf`` restarts from 0 V after power-down.
      - blocks settling and the error at ``ready``
-     - boost by stack bypass at constant VF; a ``vf`` precharge within 15 us of ``en``
+     - boost by stack bypass at constant VF; a ``vf`` precharge within 15 us of ``en``. Each mirror and fold
+       of the resistor also gets a boost leg with a parked gate, so no mirror node moves when BOOST ends
+       (the first whole circuit kicked ``out`` by 7 mV there; design note *Floating resistor*)
      - ``wake`` prints the output error at the end of BOOST and at ``ready``
    * - 15
      - Releasing the clamps from a latch in ``kakri_shift`` gives two DC solutions, and an operating

@@ -9,8 +9,8 @@ P = dict(
     wnf=1.2, lnf=20,        # fold sinks
     wnd=4, lnd=20, ks=4,    # ibias diode and fold sinks, 4 in series
     wpr=1.5,                # pb reference diode
-    wpc=4, lpc=2,           # pmos cascodes and common gates
-    wnc=2, lnc=2,           # nmos cascodes
+    wpc=12, lpc=6,          # pmos cascodes and common gates, large for matching
+    wnc=6, lnc=6,           # nmos cascodes, large for matching
     kcn=16, wcn=1,          # vcn stack
     kcp=3, wcp=1,           # vcp stack
     kbq=3, wne=1,
@@ -37,6 +37,14 @@ def stack(prefix, d, g, s, b, n, typ, w, l):
         out.append(mos(f"x{prefix}_{i}", nodes[i], g, nodes[i-1], b, typ, w, l))
     return out, nodes
 
+def boost_gate(node, group, typ):
+    """Gate of a group of boost legs: on its mirror node while boosted, at the rail otherwise."""
+    if typ == 'p':
+        return [mos(f"xw{group}", node, "boostb", group, "vdda", 'p', 1, 0.5),
+                mos(f"xz{group}", group, "park_p", "vdda", "vdda", 'p', 1, 0.5)]
+    return [mos(f"xw{group}", node, "boost", group, "vss", 'n', 1, 0.5),
+            mos(f"xz{group}", group, "park_n", "vss", "vss", 'n', 1, 0.5)]
+
 L = []
 L.append("* linearised MOS floating resistor")
 L.append("* Typed out by ip/kakri_fres.py: edit the script, not this file.")
@@ -54,8 +62,20 @@ for name, d, g, s in (("m1", "x1", "vf", "n1"), ("m4", "x4", "vf", "n2"),
     L.append(mos(f"xs{name}", nodes[4], "boost", s, s, 'n', 1, 0.5))
     L.append("")
 
+# charge balance
+L.append("* boost charge balance")
+L.append("* The lower half of m2 and m3 is fully inverted while bypassed, so each terminal")
+L.append("* gets about 30 fC back from its gate as boost ends. These gate capacitors have")
+L.append("* their channel on boost, which inverts them only in normal mode, and take it up.")
+L.append(mos("xbal1", "boost", "n1", "boost", "vss", 'n', 1.6, 8))
+L.append(mos("xbal2", "boost", "n2", "boost", "vss", 'n', 1.6, 8))
+L.append("")
+
 # vss-device mirrors
-L.append("* long series mirrors for low gm and flicker, short cascodes")
+L.append("* long series mirrors for low gm and flicker; cascodes large for matching")
+L.append("* Boost doubles every mirror and fold with a parallel leg whose gate is switched,")
+L.append("* so the mirror nodes keep their voltage. A mirror node that had to move would")
+L.append("* leave its copies lagging and put about 0.14 pC on each terminal as boost ends.")
 for k, gate_terminal, far in (("3", "n1", "n2"), ("2", "n2", "n1")):
     L.append(f"* i{k} into {far} and out of {gate_terminal}")
     L += dev(f"xp{k}d", f"s{k}d", f"d{k}", "vdda", "vdda", 'p', P['wpm'], P['lpm'], P['kpm'])
@@ -64,12 +84,19 @@ for k, gate_terminal, far in (("3", "n1", "n2"), ("2", "n2", "n1")):
     L.append(mos(f"xp{k}ac", far, "vcp", f"s{k}a", "vdda", 'p', P['wpc'], P['lpc']))
     L += dev(f"xp{k}b", f"s{k}b", f"d{k}", "vdda", "vdda", 'p', P['wpm'], P['lpm'], P['kpm'])
     L.append(mos(f"xp{k}bc", f"h{k}", "vcp", f"s{k}b", "vdda", 'p', P['wpc'], P['lpc']))
+    for leg in "dab":
+        L += dev(f"xp{k}{leg}x", f"s{k}{leg}", f"d{k}x", "vdda", "vdda", 'p', P['wpm'], P['lpm'], P['kpm'])
+    L += boost_gate(f"d{k}", f"d{k}x", 'p')
     L.append(mos(f"xn{k}dc", f"h{k}", "vcn", f"t{k}d", "vss", 'n', P['wnc'], P['lnc']))
     lines, _ = stack(f"n{k}d", f"t{k}d", f"h{k}", "vss", "vss", P['knm'], 'n', P['wnm'], P['lnm'])
     L.extend(lines)
     L.append(mos(f"xn{k}oc", gate_terminal, "vcn", f"t{k}o", "vss", 'n', P['wnc'], P['lnc']))
     lines, _ = stack(f"n{k}o", f"t{k}o", f"h{k}", "vss", "vss", P['knm'], 'n', P['wnm'], P['lnm'])
     L.extend(lines)
+    for leg in "do":
+        lines, _ = stack(f"n{k}{leg}x", f"t{k}{leg}", f"h{k}x", "vss", "vss", P['knm'], 'n', P['wnm'], P['lnm'])
+        L.extend(lines)
+    L += boost_gate(f"h{k}", f"h{k}x", 'n')
     L.append("")
 
 # regulated folds
@@ -89,10 +116,20 @@ for k, x, far in (("1", "x1", "n2"), ("4", "x4", "n1")):
     L += dev(f"xq{k}d", f"r{k}d", f"q{k}", "vss", "vss", 'n', P['wnm'], P['lnm'], P['knm'])
     L.append(mos(f"xq{k}oc", far, "vcn", f"r{k}o", "vss", 'n', P['wnc'], P['lnc']))
     L += dev(f"xq{k}o", f"r{k}o", f"q{k}", "vss", "vss", 'n', P['wnm'], P['lnm'], P['knm'])
+    L.append(f"* boost legs of i{k}")
+    L += dev(f"xf{k}x", x, f"g{k}x", "vdda", "vdda", 'p', P['wpf'], P['lpf'], P['kpf'])
+    L += dev(f"xf{k}cx", f"y{k}", f"g{k}x", "vdda", "vdda", 'p', P['wpf'], P['lpf'], P['kpf'])
+    L += dev(f"xe{k}x", f"g{k}", "ibiasx", "vss", "vss", 'n', P['wne'], P['lnf'], P['ks'])
+    L += dev(f"xe{k}qx", f"q{k}", "ibiasx", "vss", "vss", 'n', P['wne'], P['lnf'], P['ks'])
+    L += dev(f"xq{k}dx", f"r{k}d", f"q{k}x", "vss", "vss", 'n', P['wnm'], P['lnm'], P['knm'])
+    L += dev(f"xq{k}ox", f"r{k}o", f"q{k}x", "vss", "vss", 'n', P['wnm'], P['lnm'], P['knm'])
+    L += boost_gate(f"g{k}", f"g{k}x", 'p')
+    L += boost_gate(f"q{k}", f"q{k}x", 'n')
     L.append("")
 
-L.append("* ibias diode")
+L.append("* ibias diode, and the gate of the boost legs of the fold sinks")
 L += dev("xbd", "ibias", "ibias", "vss", "vss", 'n', P['wnd'], P['lnd'], P['ks'])
+L += boost_gate("ibias", "ibiasx", 'n')
 L.append("")
 L.append("* vcn")
 lines, _ = stack("bn", "vcn", "vcp", "vdda", "vdda", P['kcp'], 'p', P['wcp'], 20)
@@ -106,9 +143,20 @@ L += lines
 lines, _ = stack("cp", "vcp", "vcp", "vdda", "vdda", P['kcp'], 'p', P['wcp'], 20)
 L += lines
 L.append("")
+L.append("* parking of the boost legs")
+L.append("* The pass switch of a leg group and its parking switch take their gates from one")
+L.append("* line, the parking switch through an inverter, so they break before they make")
+L.append("* on either edge. The shifter's boost and boostb overlap by a nanosecond or two,")
+L.append("* which is enough for switches on both lines to drain 0.1 pC from a mirror node.")
+L.append(mos("xparkn_n", "park_n", "boost", "vss", "vss", 'n', 1, 0.5))
+L.append(mos("xparkn_p", "park_n", "boost", "vdda", "vdda", 'p', 2, 0.5))
+L.append(mos("xparkp_n", "park_p", "boostb", "vss", "vss", 'n', 1, 0.5))
+L.append(mos("xparkp_p", "park_p", "boostb", "vdda", "vdda", 'p', 2, 0.5))
+L.append("")
 L.append("* power down")
-L.append("* Every branch from vdda runs through a PMOS gated by g1, g4 or vcp, so pulling")
-L.append("* those to vdda cuts the block even though n1 and n2 stay clamped at vcm.")
+L.append("* Every branch from vdda runs through a PMOS gated by g1, g4, vcp or a parked")
+L.append("* leg gate, so pulling those to vdda cuts the block even though n1 and n2 stay")
+L.append("* clamped at vcm. Boost is low while pd is high, so every leg stays parked.")
 L.append(mos("xoff1", "ibias", "pd", "vss", "vss", 'n', 1, 0.5))
 L.append(mos("xoff2", "vcn", "pd", "vss", "vss", 'n', 1, 0.5))
 L.append(mos("xoff3", "g1", "pdb", "vdda", "vdda", 'p', 1, 0.5))

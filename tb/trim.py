@@ -95,12 +95,8 @@ def cutoff(folder, name):
     return columns["scale"], columns["gain"], measure.cutoff_hz(columns["scale"], columns["gain"])
 
 
-def main(noise=False):
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    table = trim_table.read()
-
+def search(folder, header, netlist, table):
+    """The trim entry whose cutoff at 27 C and 3.3 V lies nearest 4.0 kHz, and that cutoff."""
     search_header = folder / "header_trim.spice"
     search_header.write_text(at_trim_conditions(header.read_text()))
     entries = [(code, f"search{index}", sweep_lines) for index, code in enumerate(table)]
@@ -108,6 +104,15 @@ def main(noise=False):
     found = [cutoff(folder, name)[2] for _, name, _ in entries]
     print("search at 27 C, 3.3 V: " + ", ".join(f"trim {index} {value:.1f} Hz" for index, value in enumerate(found)))
     best = min(range(len(table)), key=lambda index: abs(found[index] / TARGET_HZ - 1))
+    return best, found[best]
+
+
+def main(noise=False):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    table = trim_table.read()
+    best, found = search(folder, header, netlist, table)
 
     print(f"trim = {best}")
     print(f"code = {table[best]}")
@@ -122,7 +127,7 @@ def main(noise=False):
     print(f"cutoff_hz = {trimmed:.1f}")
     print(f"atten_40k_db = {measure.attenuation_db(frequency, gain, 40e3):.2f}")
     print(f"untrimmed_hz = {untrimmed:.1f}")
-    print(f"search_cutoff_hz = {found[best]:.1f}")
+    print(f"search_cutoff_hz = {found:.1f}")
     return 0
 
 

@@ -13,7 +13,7 @@ vsig sig 0 pwl(0 1.90 10u 1.90 10.002u 1.40 310u 1.40 310.002u 1.90 670u 1.90 67
 rsig sig vin 1k
 cout out 0 5p
 
-* pins
+* pins, trim at the middle entry (the wake bench sets the trimmed entry)
 ven en 0 pwl(0 0 10u 0 10.002u {vddl} 660u {vddl} 660.002u 0 700u 0 700.002u {vddl})
 vclk clk 0 pulse(0 {vddl} 0.25u 2n 2n 498n 1u)
 vtrim3 trim3 0 {vddl}

@@ -1,9 +1,6 @@
-"""Settling, gain and the output error at the sequencer's edges, from the wake bench."""
+"""Settling, gain and the output error at the sequencer's edges, from the wake record."""
 
 import math
-import os
-import sys
-from pathlib import Path
 
 import measure
 
@@ -56,24 +53,3 @@ def figures(columns, logic_high):
     result["gain"] = abs(gain)
     result["inverting"] = 1.0 if gain < 0 else 0.0
     return result
-
-
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    logic_high = float(os.environ.get("SIGNOFF_VDDL", "1.8"))
-    try:
-        columns = measure.read_columns(folder / "wake_wave.txt", ["out", "vin", "boost", "ready"])
-        result = figures(columns, logic_high)
-    except measure.MeasureError as error:
-        print(f"error: wake: {error}")
-        return 1
-    for name, value in result.items():
-        if math.isinf(value):
-            print(f"{name}: not measured, the output is still outside the band at the end of its burst")
-        else:
-            print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,0 +1,69 @@
+"""Wake-up of a trimmed part at one corner: trim search, then the wake deck with that code.
+
+The deck tb/wake.sp holds the trim pins at the middle entry; here they are set to
+the entry that the trim search picks at 27 C and 3.3 V for this corner's process.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import measure
+import trim
+import trim_table
+import wake_post
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def wake_deck(header, netlist, entry):
+    text = (ROOT / "tb" / "wake.sp").read_text()
+    title, body = text.split("\n", 1)
+    body = body.replace(".include ip/kakri_analog.spice", f".include {ROOT / 'ip' / 'kakri_analog.spice'}")
+    body = re.sub(r"\$ROOT\b", str(ROOT), body)
+    for bit in range(4):
+        level = "{vddl}" if (entry >> bit) & 1 else "0"
+        body, count = re.subn(rf"(?m)^vtrim{bit} trim{bit} 0 .*$", f"vtrim{bit} trim{bit} 0 {level}", body)
+        if count != 1:
+            raise measure.MeasureError(f"tb/wake.sp has no single source on trim{bit}")
+    return f"{title} (trim entry {entry})\n.include {header}\n.include {netlist}\n{body}"
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    logic_high = float(os.environ.get("SIGNOFF_VDDL", "1.8"))
+    table = trim_table.read()
+
+    entry, found = trim.search(folder, header, netlist, table)
+    print(f"trim = {entry}")
+    print(f"code = {table[entry]}")
+
+    path = folder / "wake.sp"
+    path.write_text(wake_deck(header, netlist, entry))
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    (folder / "wake.log").write_text(done.stdout + done.stderr)
+    for line in (done.stdout + done.stderr).splitlines():
+        if trim.REPORTED.search(line):
+            print(line)
+    if done.returncode != 0:
+        raise measure.MeasureError(f"ngspice failed on {path}")
+
+    columns = measure.read_columns(folder / "wake_wave.txt", ["out", "vin", "boost", "ready"])
+    for name, value in wake_post.figures(columns, logic_high).items():
+        if value == float("inf"):
+            print(f"{name}: not measured, the output is still outside the band at the end of its burst")
+        else:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (measure.MeasureError, trim_table.TableError) as error:
+        print(f"error: wake: {error}")
+        sys.exit(1)

@@ -9,18 +9,20 @@ one on-chip bias resistor. A small SystemVerilog sequencer wakes the filter
 quickly between telemetry bursts and raises `ready` once the output is valid.
 
 ```
-                 R1            R3
-  vin ──1k──o──[fres]──o A──[fres]──o B ───────┐
-                       │            │          │
-                       ├──[fres]──┐ ├─┤├─ Cf ──┤
-                       │    R2    │ │          │   ┌───────────┐
-                      ─┴─ Cg      │ └──────────┼──▶│ − op-amp  │
-                      vss         │   vcm ─────┼──▶│ +         ├──o out
-                                  └────────────┴───┤           │
-                                                   └───────────┘
-  VF generator ──vf──▶ all three resistors      bias ──▶ every block
-  trim[3:0], clk, en ──▶ kakri_seq ──run, boost, dac[5:0]──▶ level shifters ──▶ analog
-                                   └─ ready
+                          ┌──────────── R2 ────────────┐
+                          │                            │
+                          │              ┌──── Cf ─────┤
+                          │              │             │
+  vin ── 1k ──o── R1 ──── A ──── R3 ──── B ──(−)╲      │
+                          │                      op-amp┴─o out
+                         Cg            vcm ──(+)╱
+                          │
+                         vss
+
+  R1, R2, R3  kakri_fres, gates at vf       vf    kakri_vfgen, I_VF = (16 + dac) I_unit
+  op-amp      kakri_opamp                   bias  kakri_bias (beta multiplier, bias_ok)
+  clamps, level shifters, power-on clear    kakri_shift
+  clk, en, trim[3:0] ──▶ kakri_seq ──▶ run, boost, dac[5:0], ready
 ```
 
 ## Results
@@ -66,9 +68,9 @@ that list.
 
 | Folder | Contents |
 |---|---|
-| ip/ | one analog block a file, hand-written SPICE, and the analog top `kakri_analog` |
+| ip/ | one analog block a file as a SPICE subcircuit, and the analog top `kakri_analog`. `kakri_opamp`, `kakri_bias`, `kakri_shift` and `kakri_analog` are hand-written; `kakri_fres` and `kakri_vfgen`, whose stacks and units repeat, are typed out by the scripts beside them |
 | rtl/ | the sequencer `kakri_seq` and its trim table |
-| tb/ | benches (ngspice decks, the trim search) and the measurement module |
+| tb/ | benches (ngspice decks, the trim search, the wake-up run) and the measurement module; tb/crossings/ holds runs outside CI (`make crossings`) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, planted faults |
-| doc/ | the design review and the design notes |
+| doc/ | the design review (doc/design_review.rst) and the design notes (doc/notes/), one for each block and each design failure outside a block |

@@ -18,11 +18,11 @@ The six returned currents take these paths:
 
 A `vf` device drain must stay above VF - VT (about 2.1 V at tt), which a PMOS diode at vdda - 1.4 V cannot give. The drain of m1 (node x1) is therefore fed by a PMOS source (xf1) whose gate g1 is driven by a common-gate PMOS (xg1, gate vcp) and a small sink (xe1, 0.11 uA). The common gate holds x1 about 0.6 V below vdda, and the loop sets xf1 to I1 plus the small sink. A copy (xf1c, cascoded like xf1) less a second equal sink (xe1q) feeds an NMOS diode, whose cascoded copy draws I1 from n2. The loop has only one high-impedance node (g1), so it needs no compensation. A 0.8 V step across the terminals in a scratch transient settles without ringing on g1 at every corner.
 
-We chose this over a fixed folded source with a matched sink at the far terminal, which was the first cut. That version needs a source larger than the largest I1 (0.5 uA against 0.3 uA), so the source, the sink and their reference each carry the full fold current with 2 to 4 uS of gm, and their mismatch is the offset. The regulated fold carries only I1 plus 0.11 uA, its offset is the mismatch of two equal NMOS sinks, and it needs no extra leg in BOOST. In the same decks it gave 16% less output noise at tt, 0.77 uA less supply current and a half to a tenth of the offset.
+We chose this over a fixed folded source with a matched sink at the far terminal, which was the first cut. That version needs a source larger than the largest I1 (0.5 uA against 0.3 uA), so the source, the sink and their reference each carry the full fold current with 2 to 4 uS of gm, and their mismatch is the offset. The regulated fold carries only I1 plus 0.11 uA, and its offset is the mismatch of two equal NMOS sinks. In the same decks it gave 16% less output noise at tt, 0.77 uA less supply current and a half to a tenth of the offset.
 
-Every mirror and source is a series stack of 20 um devices, sized for low gm and flicker. Cascodes are short. vcp comes from a 3-device PMOS diode stack fed from ibias, and vcn from a 16-device NMOS stack fed by a copy of vcp, so there is no bias loop with a zero-current state.
+Every mirror and source is a series stack of 20 um devices, sized for low gm and flicker. The cascodes (12/6 PMOS, 6/6 NMOS) are large because their threshold mismatch sets THD, as described below. vcp comes from a 3-device PMOS diode stack fed from ibias, and vcn from a 16-device NMOS stack fed by a copy of vcp, so there is no bias loop with a zero-current state.
 
-BOOST bypasses the lower four devices of every stack (the switches of the `vf` stacks sit in their well). The mirrors and the regulated folds follow the doubled current by themselves. Every switch is off in normal mode, so no fully-on NMOS switch sits in the noise path. With pd high, ibias and vcn are pulled to vss, and g1, g4 and vcp to vdda. Every branch from vdda passes a PMOS gated by one of those, so the block is cut even with n1 and n2 clamped at vcm.
+BOOST bypasses the lower four devices of every stack (the switches of the `vf` stacks sit in their well). Every mirror device, fold source and fold sink then gets a parallel boost leg of the same size, under the same cascode, so each device carries the same current in both states and no mirror node moves when boost ends. A boost leg is off in normal mode because its gate is parked at its rail, not because its drain is cut. A cut drain would change the leg's gate charge and move the mirror node after all. Each group of legs has a pass switch to its mirror node and a parking switch to the rail. The pass switch takes its gate from boost (NMOS groups) or boostb (PMOS groups), and the parking switch takes its gate from the same line through a local inverter (park_n, park_p), so the two never conduct together. A pair of gate capacitors (xbal1, xbal2, 1.6/8) on the terminals, with their channel on boost, takes up the charge that the bypassed half of m2 and m3 gives back to its gate terminal as boost ends. The bypass switches and the pass switches are off in normal mode. The parking switches are on, but they only hold the gates of devices without current. With pd high, ibias and vcn are pulled to vss, and g1, g4 and vcp to vdda. Every branch from vdda passes a PMOS gated by one of those, so the block is cut even with n1 and n2 clamped at vcm.
 
 ## Operating point
 
@@ -49,14 +49,14 @@ From the fres_dc testbench through signoff. Both terminals are driven about the 
 |---|---|---|---|
 | fres_vf_v (V) | 2.884 | 2.892 | 2.870 |
 | fres_r_mohm | 0.998 | 0.829 | 1.200 |
-| fres_offset_na | 0.25 | 3.01 | 0.28 |
+| fres_offset_na | 0.25 | 3.01 | 0.45 |
 | fres_nonlinearity_pct | 0.16 | 0.57 | 0.04 |
-| fres_boost_ratio | 2.014 | 1.973 | 2.021 |
+| fres_boost_ratio | 2.019 | 2.014 | 2.021 |
 | fres_supply_ua | 2.72 | 2.77 | 2.70 |
 
-The nonlinearity at ss_cold comes from the 1.85 V common mode, where the `vf` devices run near threshold at the top of the range (VF - 2.05 V - VT is close to zero). Boosted, the same sweep gives 4.7% at ss_cold and 1.85 V, because the PMOS copies into the terminal run out of room at 2.05 V with twice the current on 3.0 V. The boosted figures at 1.45 and 1.65 V are within 0.9%.
+The nonlinearity at ss_cold comes from the 1.85 V common mode, where the `vf` devices run near threshold at the top of the range (VF - 2.05 V - VT is close to zero). Boosted, each mirror device keeps its normal current, so the copies into the terminals keep their headroom. In a scratch operating point at ss_cold (VF = 2.892 V) the boosted resistance between 1.65 and 1.90 V is 1.8% above that between 1.40 and 1.65 V, against 8% with the single-leg mirrors of the first cut. Normal mode gives 1.2% in the same deck.
 
-The disabled current of one resistor is 0.05 nA from vdda at ff_hot (scratch operating point with pd high, vf and ibias at zero, terminals at 1.65 V).
+The boost legs leak a little at 105 C, which raised the offset at ff_hot from 0.28 to 0.45 nA. The disabled current of one resistor is 0.05 nA from vdda at ff_hot (scratch operating point with pd high, vf and ibias at zero, terminals at 1.65 V).
 
 In a scratch transient of the MFB with three kakri_fres and an ideal amplifier at tt (0.8 Vpp, 1 kHz, no mismatch), the output distortion is 0.15% (HD2 -56.8 dB, HD3 -76 dB), the same at 200 Hz. The first cut gave 0.11% (HD2 -60 dB) in the same deck, although the single-resistor sweeps of the two are equally linear. The cause of the difference is not yet known.
 
@@ -93,3 +93,17 @@ Every terminal still carries about ten mirror and fold devices of 0.7 to 2 uS of
 **Noise of the fixed folded source.** With single 20 um mirror devices and a 0.6 uA fold the scratch MFB .noise gave 270 uVrms at tt, half of it from the reference NMOS of the fold. Longer series stacks and a 0.5 uA fold brought it to 128 uVrms, and the regulated fold to 110 uVrms.
 
 **NMOS mirrors at the edge of saturation.** With a 6-device vcn stack the NMOS mirror stacks had 0.49 V across them against 0.67 V of overdrive at tt, held equal only by their cascodes. A 16-device stack raised vcn to 1.93 V, which leaves 0.82 V.
+
+**Output kick at the end of BOOST.** With the first boost scheme every stack current halved when boost fell, and the mirror nodes (d2, d3, h2, h3, g1, g4, q1, q4) had to move by 0.05 to 0.3 V to follow. While a mirror node settles, its copies keep part of the old current, and the NMOS sinks, two mirrors deep, lag more than the PMOS sources. Each terminal therefore lost about 136 fC in the 5 us after the edge (scratch transient of one kakri_fres with both terminals held at 1.65 V, tt). At node B that is 7 mV at `out`, which then decays with the filter's own time constant. The wake testbench at tt gave +7.2 mV at 170 us after `en`, 7.3 mV at the rise of `ready` and 224 us of settling. Shaping the edge cannot help, because the lag charge is the node capacitance times its voltage step whatever the edge rate. The boost legs with parked gates now keep every mirror node in place, and the balance capacitors take up the rest, which leaves about 0.2 mV in the scratch MFB transient at tt. A first version drove the pass switches from boost and the parking switches from boostb. The up-shifter raises boostb about 1.5 ns before it lowers boost (scratch transient at tt), so both switches of every NMOS group conducted together and drained its mirror node toward vss, which gave -12 mV in the wake testbench at tt. The parking switches now take their gate through a local inverter from the same line as their pass switch.
+
+The wake testbench (`--samples 0`) gave these figures before and after the fix. The ff_hot figures before the fix come from a scratch copy of the same deck with the previous netlist. Settling and the error at `ready` are the worse of the two bursts, and the last row is the first burst.
+
+| Figure | tt before | tt after | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|
+| settle_us | 223.8 | 157.7 | 231.9 | 250.9 | 157.4 |
+| error_ready_mv | 7.35 | 1.13 | 13.8 | 20.95 | 2.54 |
+| out - final, 3 us after boost ends (mV) | +6.2 (from +1.0) | +2.0 (from +3.7) | +26.8 (from +28.9) | +11.7 (from -3.2) | -1.9 (from -0.7) |
+
+At ss_cold the output is still 29 mV from its final level when boost ends, because the boosted response has not settled. A scratch MFB with ideal amplifier and VF held at 2.652 V (the VF of the whole circuit at ss_cold with code 23) is within 4.6 mV at the same instant. The slow boosted settling therefore most likely comes from VF, the bias or the op-amp during BOOST, and it has not been traced further. Joining the parked legs to their mirror nodes at the start of boost does move the nodes, and puts about -50 mV on `out` at tt (against -5 mV before), which settles during BOOST. In the ss_cold scratch MFB it leaves 3.3 mV more error at the end of BOOST than a start from the boosted state.
+
+**THD under mismatch set by the PMOS cascodes.** With code 20 the thd bench at tt with 8 mismatch samples gave 46.7 dB at worst, 53.3 dB on average and 61.1 dB at best (signoff sim of the thd bench with 8 samples at tt, before the change), against the specification's 46 dB. Mismatch in these models is a threshold shift per instance only, so the square-law terms stay cancelled as long as every returned copy keeps its gain. To find which copy loses it, we offset the gate of one device group at a time by 2 mV in a single kakri_fres with VF fixed at 2.8625 V (the thd bench's VF at tt), swept one terminal from 1.25 to 2.05 V and took the change of the quadratic term (scratch runs). Scaled by each group's threshold spread, the PMOS cascodes of the I3 and I2 diodes and of the copies that feed the NMOS sinks (xp3dc, xp3bc, xp2dc, xp2bc, 4/2 with 4.2 mV of spread) gave 6.4e-4 of HD2 each, against 2.3e-4 for the PMOS mirror stacks and under 4e-5 for everything else. A cascode threshold moves the mirror current almost as much as a mirror threshold does, which points to a low output resistance of the 2 x 3/20 mirror stacks with only 0.54 V across them. The PMOS cascodes are now 12/6 and the NMOS cascodes 6/6, the same W/L on nine times the area. The thd bench then gave 48.9 dB at worst, 54.2 dB on average and 60.0 dB at best (the same run after it). Going further to 20/10 and 10/10 gave no more (48.0 dB worst, 52.0 dB average, signoff run thd8_c20), so the cascodes are no longer the limit. Note that larger PMOS mirror stacks (4 x 6/20) did not help. With them the spread fell to 1.0 dB but all eight samples fell to 45.7 to 48.5 dB (the same run with those mirrors). We think the cause is the fourfold gate capacitance on d2 and d3, which makes the copies lag their devices, but no run has separated that yet.
