@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation; no
+The architecture was reviewed before circuit work by reading and hand calculation; no
 circuit was simulated for it. Each fault found is listed with its failing case,
 its severity, what was changed and the bench or run that covers it. Benches
 named here are in ``tb/`` and run under ``signoff run signoff/kakri.toml``
@@ -24,7 +24,8 @@ entry says so and the part stands in ``signoff/pending``.
      - 6-bit DAC, I_VF = (16 + dac) x I_unit, mapped from ``trim[3:0]`` by a 16-entry table that covers
        0.716x to 1.359x in steps of 4.9% at most
      - ``trim`` at every corner prints the code and the cutoff; ``tests/test_benches.py`` checks the
-       table's span and steps. The crossing run with passives high at ff, 105 C is not run yet (pending).
+       table's span and steps; the crossing run with passives high at ff, 105 C (``make crossings``,
+       design note *Runs outside CI*)
    * - 2
      - Headroom at ss_cold: the ss corner narrows a 0.42 um device by 12%, so VF would need 3.05 V, above
        ``vdda``, and fc falls to 3.61 kHz.
@@ -83,7 +84,8 @@ entry says so and the part stands in ``signoff/pending``.
        trim drops THD from about -53 dB to -45 dB.
      - blocks THD at the edge of trim
      - S about 1.3 V at typical
-     - ``thd``; the THD run at the trim codes either side of nominal is not run yet (pending)
+     - ``thd`` at the code trimmed at tt; THD at the entries either side (``make crossings``, design note
+       *Runs outside CI*)
    * - 11
      - Noise: the folded sources, mirrors and core devices put 10 to 15 uS of current noise on each
        terminal, and short folded sources add flicker.
@@ -123,7 +125,7 @@ entry says so and the part stands in ``signoff/pending``.
      - I_VF = (16 + dac) x I_unit
      - ``trim`` prints the code and the cutoff at every corner; ``tests/test_benches.py``
 
-A second reading of the plan and the specification raised three more cases.
+A second reading of the architecture and the specification raised three more cases.
 
 .. list-table::
    :header-rows: 1

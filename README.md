@@ -27,7 +27,34 @@ quickly between telemetry bursts and raises `ready` once the output is valid.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the sign-off run of commit fd2ca03 (`make test` in a clean clone with an empty HOME, 2026-12-24), every one
+from the schematic netlists in ngspice with all blocks on transistors (no layout is extracted yet). The verdict of that run
+was SIGNOFF FAIL, because the misses below were not yet listed in `signoff/pending`; they are now, so the run ends SIGNOFF
+OPEN, with the open items in that list. Noise is an estimate from `.noise`. The corners are tt (3.3 V, 27 C), ss_cold (ss,
+3.0 V, -40 C, passives high) and ff_hot (ff, 3.6 V, 105 C, passives low); a blank cell is a corner where the row is not run.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Cutoff after trim (Hz) | 3600 to 4400 | 4068 | 4137 | 3777 | met |
+| Attenuation at 40 kHz (dB) | at least 37 | 43.8 | 43.2 | 46.0 | met |
+| THD, 0.8 Vpp at 1 kHz, worst of 8 mismatch samples (dB) | at least 46 (stretch 56) | 49.6 | | | met, stretch missed |
+| Settling to 1% from enable (us) | at most 250 (stretch 150) | 157.6 | 260.3 | 184.8 | missed at ss_cold |
+| Output noise, 20 Hz to 20 kHz (uVrms) | at most 150 | 114.9 | 91.9 | 146.8 | met |
+| Active supply current (uA) | at most 50 | 24.0 | | | met |
+| Disabled supply current (nA) | at most 200 | | | 21.0 | met |
+| Whole-circuit DC gain after `ready` | 0.98 to 1.02 | 0.995 | 0.989 | 0.996 | met |
+| Loop phase margin in the biquad (deg) | at least 50 | 76.2 | 76.2 | 75.7 | met |
+| Bias start-up (us) | at most 20 | 9.9 | 10.5 | 8.8 | met |
+| Cutoff before trim, middle code (Hz) | reported | 4235 | 3533 | 5181 | reported |
+| Output error after `ready` (mV), project row | at most 5 | 1.1 | 47.8 | 3.3 | missed at ss_cold |
+| The same, worst of 8 mismatch samples (mV), project row | at most 5 | 9.5 | | | missed |
+| Cutoff at 3.0 V, worst of 27 C and 105 C (Hz), project row | 3600 to 4400 | 3405 | 2890 | 3664 | missed at 105 C |
+| Resistor current at zero volts (nA), project row | at most 5 | 0.21 | 0.26 | 0.47 | met |
+| Resistor nonlinearity over 0.8 V (%), project row | at most 1 | 0.15 | 0.49 | 0.04 | met |
+
+Not built yet, and listed in `signoff/pending`: the Python model and its agreement row, the logic bench, reset test and
+OpenROAD flow of `kakri_seq`, the drawn floating resistor, and the model, layout and logic faults. The op-amp
+compensation fault (`tests/faults/opamp_compensation.patch`) is caught by the stability row.
 
 ## Use
 
@@ -38,7 +65,7 @@ RESULTS_TABLE
 
 `make test` is the test command that CI runs (`.ci/run`, which first installs
 the pinned Python packages of `requirements.txt`). On this project's 8-core
-machine it takes CI_TIME.
+machine the run above took about 25 minutes, almost all of it in the sign-off.
 
 The project needs these tools on the path: ngspice (45, with XSPICE and its
 Icarus co-simulation library), Icarus Verilog, Yosys, GNU make, Python 3.11

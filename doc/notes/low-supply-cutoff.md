@@ -10,7 +10,13 @@ The locked corners try 3.0 V only at -40 C, where S is smallest, so the
 project row `cutoff_low_supply` repeats the trim bench at 3.0 V and 27 C and
 105 C at each corner's process and passives.
 
-LOW_SUPPLY_TABLE
+Cutoff after trim, from the trim bench at 3.0 V in the sign-off run of commit fd2ca03 (`make test` in a clean clone, 2026-12-24). The limit is 3600 to 4400 Hz.
+
+| Process and passives | 27 C | 105 C |
+|---|---|---|
+| tt | 3989 Hz | 3405 Hz |
+| ss, passives high (ss_cold) | 3629 Hz | 2890 Hz |
+| ff, passives low (ff_hot) | 3865 Hz | 3664 Hz |
 
 ## Why it is hard
 
@@ -25,7 +31,7 @@ is 1/(β R) whatever the code.
 ## Attempts
 
 1. Analysis above, and the rows at 3.0 V run on the first whole circuit
-   (figures in the table). Not met at 105 C.
+   (figures in the table). Not met at 105 C at tt and ss.
 
 Options not yet tried: a VF rail above `vdda` that still has a DC operating
 point (a clocked lift has none, which rules out the simple charge pump), and
