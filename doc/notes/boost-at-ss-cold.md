@@ -11,15 +11,20 @@ same run leaves BOOST within 4.5 mV (tt) and 12 mV (ff_hot). The figures are fro
 
 ## Cause
 
-The error is a static one of the boosted state, not a slow tail. Boosted, every
-resistor current doubles, and at 3.0 V the PMOS copies that return current into
-a terminal near 1.9 to 2.05 V run out of room. The fres_dc run at ss_cold gives
-4.7% nonlinearity in BOOST at a 1.85 V common mode against 0.6% in normal
-mode, so R2/R1 and the offset currents differ while boosted and the output
-heads for a level some tens of millivolts off. The trimmed code at ss_cold is
-39 against 23 in the middle of the table, which raises every current by a
-third more and makes it worse: with the middle code the same bench gave about
-30 mV at the end of BOOST and 232 us of settling.
+The error is a static one of the boosted state, not a slow tail. Boosted,
+every resistor current doubles, and at 3.0 V the PMOS copies that return
+current into a terminal near 1.9 to 2.05 V have little room left. In a scratch
+operating point at ss_cold the boosted resistance between 1.65 and 1.90 V is
+1.8% above that between 1.40 and 1.65 V (1.2% in normal mode), as the design
+note of the floating resistor records, so R2/R1 and the offset currents differ
+while boosted and the output heads for a level some tens of millivolts off.
+Which of these dominates at the trimmed code has not been separated yet.
+
+The trimmed code at ss_cold is 39 against 23 in the middle of the table, which
+raises every current by a third and makes it worse. With the middle code on the
+trim pins (`signoff sim` of the wake deck at ss_cold, before the bench trimmed
+the part first) the output was 28.8 mV off at the end of BOOST and settled in
+232 us.
 
 ## Attempts
 

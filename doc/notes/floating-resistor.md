@@ -43,20 +43,20 @@ From an operating point at tt, 3.3 V, 27 C, with n1 = n2 = 1.65 V and VF = 2.884
 
 ## DC results
 
-From the fres_dc testbench through signoff. Both terminals are driven about the common mode (V1 = CM + Vd/2, V2 = CM - Vd/2, Vd from -0.4 to +0.4 V), so every point stays inside the 1.25 to 2.05 V signal range. VF comes from a stack pair fed with 0.160 uA, which gives 1 MOhm at tt and tracks β and VT at the other corners.
+From the fres_dc testbench through signoff (`signoff sim signoff/kakri.toml fres_dc` at each corner on commit de41fd4, the same figures as the rows of its sign-off run). Both terminals are driven about the common mode (V1 = CM + Vd/2, V2 = CM - Vd/2, Vd from -0.4 to +0.4 V), so every point stays inside the 1.25 to 2.05 V signal range. VF comes from a stack pair fed with 0.160 uA, which gives 1 MOhm at tt and tracks β and VT at the other corners.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | fres_vf_v (V) | 2.884 | 2.892 | 2.870 |
-| fres_r_mohm | 0.998 | 0.829 | 1.200 |
-| fres_offset_na | 0.25 | 3.01 | 0.45 |
-| fres_nonlinearity_pct | 0.16 | 0.57 | 0.04 |
-| fres_boost_ratio | 2.019 | 2.014 | 2.021 |
+| fres_r_mohm | 0.998 | 0.823 | 1.200 |
+| fres_offset_na | 0.21 | 0.26 | 0.47 |
+| fres_nonlinearity_pct | 0.15 | 0.49 | 0.04 |
+| fres_boost_ratio | 2.019 | 2.015 | 2.021 |
 | fres_supply_ua | 2.72 | 2.77 | 2.70 |
 
 The nonlinearity at ss_cold comes from the 1.85 V common mode, where the `vf` devices run near threshold at the top of the range (VF - 2.05 V - VT is close to zero). Boosted, each mirror device keeps its normal current, so the copies into the terminals keep their headroom. In a scratch operating point at ss_cold (VF = 2.892 V) the boosted resistance between 1.65 and 1.90 V is 1.8% above that between 1.40 and 1.65 V, against 8% with the single-leg mirrors of the first cut. Normal mode gives 1.2% in the same deck.
 
-The boost legs leak a little at 105 C, which raised the offset at ff_hot from 0.28 to 0.45 nA. The disabled current of one resistor is 0.05 nA from vdda at ff_hot (scratch operating point with pd high, vf and ibias at zero, terminals at 1.65 V).
+The boost legs leak a little at 105 C, which raised the offset at ff_hot from 0.28 nA (before the boost legs) to 0.47 nA. The disabled current of one resistor is 0.05 nA from vdda at ff_hot (scratch operating point with pd high, vf and ibias at zero, terminals at 1.65 V).
 
 In a scratch transient of the MFB with three kakri_fres and an ideal amplifier at tt (0.8 Vpp, 1 kHz, no mismatch), the output distortion is 0.15% (HD2 -56.8 dB, HD3 -76 dB), the same at 200 Hz. The first cut gave 0.11% (HD2 -60 dB) in the same deck, although the single-resistor sweeps of the two are equally linear. The cause of the difference is not yet known.
 
