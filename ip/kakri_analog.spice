@@ -1,9 +1,9 @@
 * KAKRI analog top
-.subckt kakri_analog vin vcm out en run_l boost_l dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 bias_ok_l por_l vdda vddl vss
+.subckt kakri_analog vin vcm out en clk run_l boost_l dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 bias_ok_l por_l vdda vddl vss
 
 * control and clamps
-xshift en run_l boost_l dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 bias_ok_l por_l bias_ok pd pdb run runb boost boostb
-+ dac0 dac1 dac2 dac3 dac4 dac5 out a b vcm vdda vddl vss kakri_shift
+xshift en clk run_l boost_l dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 bias_ok_l por_l bias_ok pd pdb run runb boost boostb
++ dac0 dac1 dac2 dac3 dac4 dac5 pclk out a b vcm vdda vddl vss kakri_shift
 
 * bias and VF
 xbias ibias_opamp ibias_vfgen ibias_fres1 ibias_fres2 ibias_fres3 bias_ok pd pdb vdda vss kakri_bias

@@ -25,7 +25,7 @@ xn n1 on n2 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 p
 xp n1 onb n2 vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends
 
-.subckt kakri_shift en run_l boost_l dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 bias_ok_l por_l bias_ok pd pdb run runb boost boostb dac0 dac1 dac2 dac3 dac4 dac5 out na nb vcm vdda vddl vss
+.subckt kakri_shift en clk run_l boost_l dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 bias_ok_l por_l bias_ok pd pdb run runb boost boostb dac0 dac1 dac2 dac3 dac4 dac5 pclk out na nb vcm vdda vddl vss
 
 * up-shifters
 xen en pdb pd vdda vddl vss kakri_shift_up
@@ -44,6 +44,14 @@ xnd1 okb bias_ok vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 
 xpd1 okb bias_ok vddl vddl sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnd2 bias_ok_l okb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpd2 bias_ok_l okb vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* pump clock, clk gated by en on vddl
+xgn1 clkn clk gm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgn2 gm en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgp1 clkn clk vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgp2 clkn en vddl vddl sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgn3 pclk clkn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgp3 pclk clkn vddl vddl sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vddl power-on clear
 * The long stack sets the delay. The diode drains the capacitor back into vddl when

@@ -18,6 +18,8 @@ rvin vin_source vin 1k
 * static controls at vddl level: enabled, run high, code 23 (010111)
 ven en_source 0 {vddl}
 ren en_source en 1k
+* clock stopped: the pump's released state, vfh at vdda
+vclk clk 0 0
 vrun run_source 0 {vddl}
 rrun run_source run_l 1k
 vboost boost_source 0 {boost_on*vddl}
@@ -38,8 +40,8 @@ cbias_ok_l bias_ok_l 0 10f
 cpor_l por_l 0 10f
 
 * filter as in kakri_analog, with the injection between op-amp and out
-xshift en run_l boost_l dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 bias_ok_l por_l bias_ok pd pdb run runb boost boostb
-+ dac0 dac1 dac2 dac3 dac4 dac5 out a b vcm vdda vddl 0 kakri_shift
+xshift en clk run_l boost_l dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 bias_ok_l por_l bias_ok pd pdb run runb boost boostb
++ dac0 dac1 dac2 dac3 dac4 dac5 pclk out a b vcm vdda vddl 0 kakri_shift
 xbias ibias_opamp ibias_vfgen ibias_fres1 ibias_fres2 ibias_fres3 bias_ok pd pdb vdda 0 kakri_bias
 xvfgen vf ibias_vfgen dac0 dac1 dac2 dac3 dac4 dac5 boost boostb run runb pd pdb vdda 0 kakri_vfgen
 xr1 vin a vf ibias_fres1 boost boostb pd pdb vdda 0 kakri_fres

@@ -21,7 +21,7 @@ vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 cready ready 0 50f
 
-xdut vin vcm out en run_l boost_l dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 bias_ok_l por_l vdda vddl 0 kakri_analog
+xdut vin vcm out en clk run_l boost_l dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 bias_ok_l por_l vdda vddl 0 kakri_analog
 
 * sequencer
 .model kakri_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kakri_seq.vvp"]

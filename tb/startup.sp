@@ -14,6 +14,8 @@ cout out 0 5p
 
 * static sequencer levels: run low, boost low, code 23; the high pins follow vddl
 ven en 0 pwl(0 0 1u 0 11u {vddl} 60u {vddl} 60.002u 0 80u 0 80.002u {vddl})
+* 1 MHz clock with 2 ns edges, for the pump
+vclk clk 0 pulse(0 {vddl} 11.25u 2n 2n 498n 1u)
 vrun run_l 0 0
 vboost boost_l 0 0
 vdac0 dac_l0 0 pwl(0 0 1u 0 11u {vddl})
@@ -23,7 +25,7 @@ vdac3 dac_l3 0 0
 vdac4 dac_l4 0 pwl(0 0 1u 0 11u {vddl})
 vdac5 dac_l5 0 0
 
-xdut vin vcm out en run_l boost_l dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 bias_ok_l por_l vdda vddl 0 kakri_analog
+xdut vin vcm out en clk run_l boost_l dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 bias_ok_l por_l vdda vddl 0 kakri_analog
 
 * op-amp bias line current
 * A copy of the op-amp's own bias diode (2/20) sits on the line, so its drain current

@@ -14,6 +14,8 @@ cout out 0 5p
 
 * static sequencer levels: enabled, running, code 23
 ven en 0 pwl(0 0 1u 0 1.002u {vddl})
+* 1 MHz clock with 2 ns edges, for the pump
+vclk clk 0 pulse(0 {vddl} 0.25u 2n 2n 498n 1u)
 vrun run_l 0 pwl(0 0 20u 0 20.002u {vddl})
 vboost boost_l 0 0
 vdac0 dac_l0 0 {vddl}
@@ -23,7 +25,7 @@ vdac3 dac_l3 0 0
 vdac4 dac_l4 0 {vddl}
 vdac5 dac_l5 0 0
 
-xdut vin vcm out en run_l boost_l dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 bias_ok_l por_l vdda vddl 0 kakri_analog
+xdut vin vcm out en clk run_l boost_l dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 bias_ok_l por_l vdda vddl 0 kakri_analog
 
 .control
 save i(vvdda) i(vvddl) v(out)

@@ -31,10 +31,12 @@ cout out 0 5p
 
 * static sequencer levels: enabled, running, not boosted
 ven en 0 {{vddl}}
+* clock stopped: the pump's released state, vfh at vdda
+vclk clk 0 0
 vrun run_l 0 {{vddl}}
 vboost boost_l 0 0
 {dac_sources}
-xdut vin vcm out en run_l boost_l dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 bias_ok_l por_l vdda vddl 0 kakri_analog
+xdut vin vcm out en clk run_l boost_l dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 bias_ok_l por_l vdda vddl 0 kakri_analog
 """
 
 

@@ -15,6 +15,8 @@ cout out 0 5p
 * static sequencer levels: enabled, running, not boosted
 * code 17, trim entry 6
 ven en 0 {vddl}
+* clock stopped: the pump's released state, vfh at vdda
+vclk clk 0 0
 vrun run_l 0 {vddl}
 vboost boost_l 0 0
 vdac0 dac_l0 0 {vddl}
@@ -24,7 +26,7 @@ vdac3 dac_l3 0 0
 vdac4 dac_l4 0 {vddl}
 vdac5 dac_l5 0 0
 
-xdut vin vcm out en run_l boost_l dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 bias_ok_l por_l vdda vddl 0 kakri_analog
+xdut vin vcm out en clk run_l boost_l dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 bias_ok_l por_l vdda vddl 0 kakri_analog
 
 * The first 2 ms let the filter settle from its operating point; the last 4 ms are the record.
 .options reltol=1e-4 vntol=1e-7
