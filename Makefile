@@ -1,9 +1,11 @@
-# KAKRI: `make` runs the whole circuit at typical, `make test` runs the tests and the sign-off.
+# KAKRI: `make` runs every bench at typical, `make test` runs the tests and the sign-off.
 
 CONFIG := signoff/kakri.toml
 CORNER ?= tt
-BENCHES := trim wake thd noise supply sleep loop startup
+BENCHES := trim step wake burst thd noise supply sleep loop startup pump fres_dc headroom
+JOBS ?= $(shell nproc)
 TRIM_TABLE := $(CURDIR)/rtl/kakri_trim.hex
+SIM := build/signoff/sim
 
 .PHONY: all sim rtl test pytest signoff pending crossings clean
 
@@ -15,10 +17,20 @@ build/rtl/kakri_seq.vvp: rtl/kakri_seq.sv rtl/kakri_trim.hex
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ -P kakri_seq.TRIM_TABLE=\"$(TRIM_TABLE)\" rtl/kakri_seq.sv
 
+# Every bench runs, side by side, whatever another one misses; the status file keeps
+# each exit code, and the summary prints the figures and ends with the rows missed.
 sim: rtl
-	@for bench in $(BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner $(CORNER) --out build/signoff/sim-$$bench || exit 1; \
-	done
+	rm -rf $(SIM)
+	mkdir -p $(SIM)
+	$(MAKE) --no-print-directory -j$(JOBS) $(BENCHES:%=$(SIM)/%.status)
+	@for bench in $(BENCHES); do echo "== $$bench (exit $$(cat $(SIM)/$$bench.status))"; grep -E "^(row|$$bench) " $(SIM)/$$bench.log; done
+	@echo "rows missed at $(CORNER):"; \
+	    grep -h "^row " $(BENCHES:%=$(SIM)/%.log) | grep -v ", met" || echo "none"; \
+	    failed=0; for bench in $(BENCHES); do [ "$$(cat $(SIM)/$$bench.status)" = 0 ] || { echo "bench $$bench exited $$(cat $(SIM)/$$bench.status), log $(SIM)/$$bench.log"; failed=1; }; done; \
+	    exit $$failed
+
+$(SIM)/%.status:
+	signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0 --out $(SIM)/$* > $(SIM)/$*.log 2>&1; echo $$? > $@
 
 # The pending list is printed whatever the verdict, then the verdict decides.
 test: rtl

@@ -159,3 +159,87 @@ A second reading of the architecture and the specification raised three more cas
      - ``kakri_seq`` puts the table's code on ``dac`` from the rise of ``en`` until ``en`` falls, and
        leaving BOOST changes only ``boost``
      - ``wake`` (the whole circuit with the RTL); the logic bench is not built yet (pending)
+
+The first whole circuit was then reviewed from its netlists, its sign-off run and the wake waveforms
+at every corner. Cases 20 to 29 are the result, and the architecture was changed for them (VF rail,
+Boost, Wake-up sequence, CI time).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The trim is held from 27 C to 105 C, where S must rise about 35% as β falls. At 3.0 V VF is
+       capped near 2.9 V, while the trimmed part needs about 3.15 V at tt and 3.45 V at ss with the
+       passives high: 3405 Hz (tt) and 2890 Hz (ss) at 3.0 V and 105 C.
+     - blocks cutoff over supply and temperature
+     - ``kakri_pump`` lifts the rail ``vfh`` of the VF generator to about ``vdda`` + ``vddl`` from the
+       clock
+     - the project row ``cutoff_low_supply`` from the ``step`` bench with the pump running; ``pump``
+       prints the rail's bounds
+   * - 21
+     - The parked boost legs join their mirror nodes while the clamps are already open. ``out`` moved
+       the wrong way by 66 mV at tt and 0.72 V at ss_cold (to 0.93 V), and ss_cold settled in 260 us.
+     - blocks settling at ss_cold
+     - a JOIN step in ``kakri_seq``: ``boost`` rises a fixed count of clocks before ``run``, so the legs
+       join while the clamps hold
+     - ``wake`` at every corner, with the project row ``wake_excursion`` (``out`` within 1.15 to 2.15 V
+       from ``run`` to the end of each burst) and ``join_us`` printed
+   * - 22
+     - The bypass switches of the ``vf`` stacks are NMOS with their sources at the signal, with about VT
+       of gate drive at 2.05 V and ss_cold, so the boosted R depends on the signal.
+     - degrades BOOST at ss_cold
+     - transmission gates
+     - ``fres_dc`` boost ratio at ss_cold; ``wake`` at ss_cold
+   * - 23
+     - Mismatch between the normal and the boost legs leaves a net current at each terminal when BOOST
+       ends: 9.5 mV at ``out`` after ``ready`` on the worst of eight samples at tt.
+     - blocks the meaning of ``ready``
+     - legs sized for matching, TRIM count set from the mismatch run
+     - the project row ``ready_error_mismatch`` (``burst``, eight samples at tt)
+   * - 24
+     - A source holding ``vfh`` for the operating-point benches would stand in for one of the IP's
+       blocks in the benches that judge cutoff, attenuation, noise and stability.
+     - rules out that bench method
+     - a clock-presence detector in ``kakri_pump`` releases ``vfh`` to ``vdda`` while the clock is
+       absent, so each operating point is a real static state; the cases that need the pump are judged
+       by the transient ``step`` bench
+     - the project row ``step_agreement`` (``step`` against AC at tt, within 3%)
+   * - 25
+     - CI took 38 minutes (277 CPU-minutes) on 8 cores, which a 2-core machine could not finish within
+       120 minutes.
+     - blocks every landing on a small machine
+     - trim search by bisection, ``thd`` with the clock stopped, the mismatch runs cut to the first
+       burst and its gain step (``burst``)
+     - the time of ``make test`` in the README
+   * - 26
+     - With VF near 3.45 V at ss, 105 C, 3.0 V the ``vf``-device drains need about 2.5 V at rest and
+       2.6 V at the top of the swing, while the fold held them at 2.4 V, with four times the typical
+       current.
+     - blocks the resistor's saturation where the pump is needed
+     - the fold holds its node closer to ``vdda`` and is sized for that current
+     - the project row ``fres_drain_margin_mv`` from ``step`` at 3.0 V, 27 C and 105 C
+   * - 27
+     - The join of the boost legs had no step of its own in the sequence and no share of the settling
+       budget, so RTL could have been built to join with the clamps open.
+     - blocks settling at ss_cold
+     - one definition: ``run`` rises ``JOIN_CYCLES`` clocks after ``boost``, and the JOIN time comes out
+       of the 250 us settling budget
+     - ``wake`` prints ``join_us``; the logic bench is not built yet (pending)
+   * - 28
+     - Noise at ff_hot was 146.8 uVrms against 150, and the kit gives a fully-on nfet_g5v0d10v5 negative
+       thermal noise, so a switch in a noisy path could hide real noise.
+     - margin on the noise row
+     - ``noise`` prints the share of negative device contributions
+     - the project row ``noise_negative_share`` (at most 1%) at every corner
+   * - 29
+     - The first circuit's response fits Q = 0.76 rather than 0.707 and falls 14.5 dB from 20 to 40 kHz,
+       where a biquad falls 12, because the resistor's mirrors lag.
+     - blocks model agreement
+     - the model carries the resistor's admittance against frequency from a block run
+     - the model bench, not built yet (pending)

@@ -3,12 +3,15 @@
 // Wake-up sequencer of the KAKRI filter. While en is low, or while the power-on
 // clear is asserted, everything is held cleared and the analog part sleeps. After
 // en rises we synchronise it, wait for the bias to report good and give the VF
-// precharge a few clocks, then run the filter boosted for a fixed count so its
-// poles settle fast, drop the boost, wait out the trim interval and raise ready.
-// The trim code from the table is on dac for the whole burst, boost included.
+// precharge a few clocks. Boost then rises while the clamps still hold, so the
+// boost legs join their mirror nodes at rest, and run follows a fixed count later.
+// The filter settles boosted for a fixed count, drops the boost, waits out the
+// trim interval and raises ready. The table's trim code is on dac for the whole
+// burst, boost included.
 module kakri_seq #(
     parameter string TRIM_TABLE = "kakri_trim.hex",
     parameter int PRECHARGE_CYCLES = 12,
+    parameter int JOIN_CYCLES = 15,
     parameter int BOOST_CYCLES = 140,
     parameter int TRIM_CYCLES = 40
 ) (
@@ -28,6 +31,7 @@ module kakri_seq #(
         SYNC,
         WAIT_BIAS,
         PRECHARGE,
+        JOIN,
         BOOST,
         TRIM,
         READY
@@ -73,6 +77,7 @@ module kakri_seq #(
             SYNC:      count_done = en_synced;
             WAIT_BIAS: count_done = bias_synced;
             PRECHARGE: count_done = count == 8'(PRECHARGE_CYCLES - 1);
+            JOIN:      count_done = count == 8'(JOIN_CYCLES - 1);
             BOOST:     count_done = count == 8'(BOOST_CYCLES - 1);
             TRIM:      count_done = count == 8'(TRIM_CYCLES - 1);
             READY:     count_done = 1'b0;
@@ -84,7 +89,8 @@ module kakri_seq #(
                 IDLE:      state_next = SYNC;
                 SYNC:      state_next = WAIT_BIAS;
                 WAIT_BIAS: state_next = PRECHARGE;
-                PRECHARGE: state_next = BOOST;
+                PRECHARGE: state_next = JOIN;
+                JOIN:      state_next = BOOST;
                 BOOST:     state_next = TRIM;
                 TRIM:      state_next = READY;
                 default:   state_next = IDLE;
@@ -105,7 +111,7 @@ module kakri_seq #(
             state <= state_next;
             count <= count_next;
             run   <= state_next == BOOST || state_next == TRIM || state_next == READY;
-            boost <= state_next == BOOST;
+            boost <= state_next == JOIN || state_next == BOOST;
             ready <= state_next == READY;
         end
     end

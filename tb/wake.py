@@ -2,11 +2,12 @@
 
 The deck tb/wake.sp holds the trim pins at the middle entry; here they are set to
 the entry that the trim search picks at 27 C and 3.3 V for this corner's process.
+With --burst only the first burst and its gain step are simulated, which is all
+that the mismatch samples need.
 """
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,9 +17,10 @@ import trim_table
 import wake_post
 
 ROOT = Path(__file__).resolve().parents[1]
+NAMES = ["out", "vin", "boost", "run", "ready"]
 
 
-def wake_deck(header, netlist, entry):
+def wake_deck(header, netlist, entry, first_burst_only):
     text = (ROOT / "tb" / "wake.sp").read_text()
     title, body = text.split("\n", 1)
     body = body.replace(".include ip/kakri_analog.spice", f".include {ROOT / 'ip' / 'kakri_analog.spice'}")
@@ -28,10 +30,15 @@ def wake_deck(header, netlist, entry):
         body, count = re.subn(rf"(?m)^vtrim{bit} trim{bit} 0 .*$", f"vtrim{bit} trim{bit} 0 {level}", body)
         if count != 1:
             raise measure.MeasureError(f"tb/wake.sp has no single source on trim{bit}")
+    if first_burst_only:
+        body, count = re.subn(r"(?m)^tran (\S+) 990u ", rf"tran \g<1> {wake_post.FIRST_BURST_END * 1e6:g}u ", body)
+        if count != 1:
+            raise measure.MeasureError("tb/wake.sp has no single tran line to 990 us")
+        title += ", first burst only"
     return f"{title} (trim entry {entry})\n.include {header}\n.include {netlist}\n{body}"
 
 
-def main():
+def main(first_burst_only):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -42,18 +49,10 @@ def main():
     print(f"trim = {entry}")
     print(f"code = {table[entry]}")
 
-    path = folder / "wake.sp"
-    path.write_text(wake_deck(header, netlist, entry))
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    (folder / "wake.log").write_text(done.stdout + done.stderr)
-    for line in (done.stdout + done.stderr).splitlines():
-        if trim.REPORTED.search(line):
-            print(line)
-    if done.returncode != 0:
-        raise measure.MeasureError(f"ngspice failed on {path}")
-
-    columns = measure.read_columns(folder / "wake_wave.txt", ["out", "vin", "boost", "ready"])
-    for name, value in wake_post.figures(columns, logic_high).items():
+    trim.simulate(folder, "wake", wake_deck(header, netlist, entry, first_burst_only))
+    columns = measure.read_columns(folder / "wake_wave.txt", NAMES)
+    bursts = wake_post.BURSTS[:1] if first_burst_only else wake_post.BURSTS
+    for name, value in wake_post.figures(columns, logic_high, bursts).items():
         if value == float("inf"):
             print(f"{name}: not measured, the output is still outside the band at the end of its burst")
         else:
@@ -63,7 +62,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(first_burst_only="--burst" in sys.argv[1:]))
     except (measure.MeasureError, trim_table.TableError) as error:
         print(f"error: wake: {error}")
         sys.exit(1)

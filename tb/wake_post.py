@@ -1,37 +1,47 @@
-"""Settling, gain and the output error at the sequencer's edges, from the wake record."""
+"""Settling, gain, output excursion and the output error at the sequencer's edges, from the wake record."""
 
 import math
 
 import measure
 
 BAND = 5e-3
+REST = 1.65
 BURSTS = (
-    # en rise, window for the settled level, next input step (s)
-    {"start": 10e-6, "final": (280e-6, 305e-6), "next": 310e-6},
-    {"start": 700e-6, "final": (960e-6, 990e-6), "next": 990e-6},
+    # en rise, window for the settled level, next input step, fall of en or end of record (s)
+    {"start": 10e-6, "final": (280e-6, 305e-6), "next": 310e-6, "end": 660e-6},
+    {"start": 700e-6, "final": (960e-6, 990e-6), "next": 990e-6, "end": 990e-6},
 )
 GAIN_BEFORE = (280e-6, 305e-6)
 GAIN_AFTER = (630e-6, 655e-6)
+FIRST_BURST_END = 656e-6
 
 
-def burst_figures(columns, start, final_window, next_step, logic_high):
+def first_fall(time, signal, threshold, after):
+    return measure.first_rise(time, -signal, -threshold, after=after)
+
+
+def burst_figures(columns, burst, logic_high):
     time, out = columns["scale"], columns["out"]
+    start, final_window = burst["start"], burst["final"]
+    end = min(burst["end"], time[-1])
     final = measure.mean_between(time, out, *final_window)
     try:
         settle = measure.settling_time(time[time <= final_window[1]], out[time <= final_window[1]], start, final, BAND)
     except measure.MeasureError:
         settle = math.inf
     boost_rise = measure.first_rise(time, columns["boost"], logic_high / 2, after=start)
-    inverted = -columns["boost"]
-    boost_end = measure.first_rise(time, inverted, -logic_high / 2, after=boost_rise)
+    run_rise = measure.first_rise(time, columns["run"], logic_high / 2, after=start)
+    boost_end = first_fall(time, columns["boost"], logic_high / 2, after=boost_rise)
     ready = measure.first_rise(time, columns["ready"], logic_high / 2, after=start)
     return {
         "settle_us": settle * 1e6,
         "ready_us": (ready - start) * 1e6,
+        "join_us": (run_rise - boost_rise) * 1e6,
         "boost_end_us": (boost_end - start) * 1e6,
         "error_boost_end_mv": abs(measure.value_at(time, out, boost_end) - final) * 1e3,
         "error_ready_mv": abs(measure.value_at(time, out, ready) - final) * 1e3,
-        "error_after_ready_mv": measure.largest_error(time, out, ready, next_step, final) * 1e3,
+        "error_after_ready_mv": measure.largest_error(time, out, ready, burst["next"], final) * 1e3,
+        "excursion_v": measure.largest_error(time, out, run_rise, end, REST),
     }
 
 
@@ -40,8 +50,9 @@ def worst(bursts):
     return {name: max(burst[name] for burst in bursts) for name in bursts[0]}
 
 
-def figures(columns, logic_high):
-    bursts = [burst_figures(columns, burst["start"], burst["final"], burst["next"], logic_high) for burst in BURSTS]
+def figures(columns, logic_high, bursts=BURSTS):
+    """Worst figures over the bursts given, and the DC gain from the step after the first ready."""
+    result = worst([burst_figures(columns, burst, logic_high) for burst in bursts])
     time = columns["scale"]
     gain = measure.gain(
         measure.mean_between(time, columns["vin"], *GAIN_BEFORE),
@@ -49,7 +60,6 @@ def figures(columns, logic_high):
         measure.mean_between(time, columns["out"], *GAIN_BEFORE),
         measure.mean_between(time, columns["out"], *GAIN_AFTER),
     )
-    result = worst(bursts)
     result["gain"] = abs(gain)
     result["inverting"] = 1.0 if gain < 0 else 0.0
     return result

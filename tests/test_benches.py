@@ -29,8 +29,9 @@ def wake_record(first_f0, second_f0):
     second = time >= 700e-6
     out[second] = 1.65 - 0.25 * butterworth_step(time[second] - 700e-6, second_f0)
     boost = np.where(((time > 30e-6) & (time < 170e-6)) | ((time > 720e-6) & (time < 860e-6)), 1.8, 0.0)
+    run = np.where(((time > 45e-6) & (time < 660e-6)) | (time > 735e-6), 1.8, 0.0)
     ready = np.where(((time > 210e-6) & (time < 660e-6)) | (time > 900e-6), 1.8, 0.0)
-    return {"scale": time, "out": out, "vin": vin, "boost": boost, "ready": ready}
+    return {"scale": time, "out": out, "vin": vin, "boost": boost, "run": run, "ready": ready}
 
 
 def test_wake_settling_takes_the_slower_burst():
@@ -54,6 +55,33 @@ def test_wake_gain_and_edges():
     assert result["error_boost_end_mv"] == pytest.approx(at_boost_end, abs=0.02)
     assert result["error_ready_mv"] == pytest.approx(at_ready, abs=0.02)
     assert result["error_after_ready_mv"] == pytest.approx(at_ready, abs=0.02)
+
+
+def test_wake_join_and_excursion():
+    # the gain step swings out from 1.90 V to 1.40 V, so its undershoot below 1.40 V is the
+    # largest distance from rest; a kick below it after run rises must be seen, one before not
+    record = wake_record(8000, 8000)
+    undershoot = 0.5 * (np.max(butterworth_step(np.linspace(0, 300e-6, 30001), 4000)) - 1)
+    result = wake_post.figures(record, 1.8)
+    assert result["join_us"] == pytest.approx(15.0, abs=0.1)
+    assert result["excursion_v"] == pytest.approx(0.25 + undershoot, abs=1e-4)
+    early = (record["scale"] > 35e-6) & (record["scale"] < 40e-6)
+    record["out"][early] = 0.9
+    assert wake_post.figures(record, 1.8)["excursion_v"] == pytest.approx(0.25 + undershoot, abs=1e-4)
+    late = (record["scale"] > 750e-6) & (record["scale"] < 760e-6)
+    record["out"][late] = 0.9
+    assert wake_post.figures(record, 1.8)["excursion_v"] == pytest.approx(0.75, abs=1e-4)
+
+
+def test_wake_first_burst_only():
+    # the mismatch runs end after the gain step, and the second burst's settling must not count
+    record = wake_record(8000, 4000)
+    short = {name: values[record["scale"] <= wake_post.FIRST_BURST_END] for name, values in record.items()}
+    result = wake_post.figures(short, 1.8, wake_post.BURSTS[:1])
+    assert result["settle_us"] == pytest.approx(118.6, abs=0.5)
+    assert result["gain"] == pytest.approx(1.0, abs=2e-3)
+    with pytest.raises(measure.MeasureError):
+        wake_post.figures(short, 1.8)
 
 
 def test_worst_in_both_orders():
