@@ -5,9 +5,10 @@
 xshift en clk run_l boost_l dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 bias_ok_l por_l bias_ok pd pdb run runb boost boostb
 + dac0 dac1 dac2 dac3 dac4 dac5 pclk out a b vcm vdda vddl vss kakri_shift
 
-* bias and VF
+* bias, VF rail and VF
 xbias ibias_opamp ibias_vfgen ibias_fres1 ibias_fres2 ibias_fres3 bias_ok pd pdb vdda vss kakri_bias
-xvfgen vf ibias_vfgen dac0 dac1 dac2 dac3 dac4 dac5 boost boostb run runb pd pdb vdda vss kakri_vfgen
+xpump vfh pclk pd pdb vdda vddl vss kakri_pump
+xvfgen vf ibias_vfgen dac0 dac1 dac2 dac3 dac4 dac5 boost boostb run runb pd pdb vfh vdda vss kakri_vfgen
 
 * MFB core
 xr1 vin a vf ibias_fres1 boost boostb pd pdb vdda vss kakri_fres
@@ -43,6 +44,7 @@ xcf4 b out sky130_fd_pr__cap_mim_m3_1 w=48.3 l=48.3
 
 * estimated wire loads
 cw_vf vf vss 150f
+cw_vfh vfh vss 100f
 cw_a a vss 100f
 cw_b b vss 60f
 cw_out out vss 100f

@@ -1,10 +1,12 @@
 KAKRI VF headroom and resistor device regions, code 23 and boost
 .include ip/kakri_bias.spice
+.include ip/kakri_pump.spice
 .include ip/kakri_vfgen.spice
 .include ip/kakri_fres.spice
 
 * supply and static controls, run high
 vvdda vdda 0 {vdd}
+vvddl vddl 0 {vddl}
 vpd pd 0 0
 vpdb pdb 0 {vdd}
 vrun run 0 {vdd}
@@ -24,9 +26,14 @@ vdac5 dac5 0 0
 xbias ibias_opamp ibias_vfgen ibias_fres1 ibias_fres2 ibias_fres3 bias_ok pd pdb vdda 0 kakri_bias
 xopdiode ibias_opamp ibias_opamp 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* VF and its wire
-xvf vf ibias_vfgen dac0 dac1 dac2 dac3 dac4 dac5 boost boostb run runb pd pdb vdda 0 kakri_vfgen
+* VF rail with its clock stopped, so vfh is released to vdda
+vpclk pclk 0 0
+xpump vfh pclk pd pdb vdda vddl 0 kakri_pump
+
+* VF and its wires
+xvf vf ibias_vfgen dac0 dac1 dac2 dac3 dac4 dac5 boost boostb run runb pd pdb vfh vdda 0 kakri_vfgen
 cw_vf vf 0 150f
+cw_vfh vfh 0 100f
 
 * three resistors with their terminals at the ends and the middle of the signal range
 vlow low 0 1.25
@@ -54,11 +61,13 @@ foreach b 0 1 2
   end
   op
   let vf_v = v(vf)
-  let margin_v = v(vdda) - v(vf)
+  let margin_v = v(vfh) - v(vf)
+  let vfh_v = v(vfh)
   let out_vds = abs(@m.xvf.xout.msky130_fd_pr__pfet_g5v0d10v5[vds])
   let out_vdsat = abs(@m.xvf.xout.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
   let out_region_v = out_vds - out_vdsat
   echo "vf_v_{$mode} = $&vf_v"
+  echo "vfh_v_{$mode} = $&vfh_v"
   echo "vf_margin_v_{$mode} = $&margin_v"
   echo "vf_out_vds_v_{$mode} = $&out_vds"
   echo "vf_out_vdsat_v_{$mode} = $&out_vdsat"

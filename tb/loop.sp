@@ -1,6 +1,7 @@
 KAKRI op-amp loop gain in the biquad, normal and boosted
 .include ip/kakri_shift.spice
 .include ip/kakri_bias.spice
+.include ip/kakri_pump.spice
 .include ip/kakri_vfgen.spice
 .include ip/kakri_fres.spice
 .include ip/kakri_opamp.spice
@@ -43,7 +44,8 @@ cpor_l por_l 0 10f
 xshift en clk run_l boost_l dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 bias_ok_l por_l bias_ok pd pdb run runb boost boostb
 + dac0 dac1 dac2 dac3 dac4 dac5 pclk out a b vcm vdda vddl 0 kakri_shift
 xbias ibias_opamp ibias_vfgen ibias_fres1 ibias_fres2 ibias_fres3 bias_ok pd pdb vdda 0 kakri_bias
-xvfgen vf ibias_vfgen dac0 dac1 dac2 dac3 dac4 dac5 boost boostb run runb pd pdb vdda 0 kakri_vfgen
+xpump vfh pclk pd pdb vdda vddl 0 kakri_pump
+xvfgen vf ibias_vfgen dac0 dac1 dac2 dac3 dac4 dac5 boost boostb run runb pd pdb vfh vdda 0 kakri_vfgen
 xr1 vin a vf ibias_fres1 boost boostb pd pdb vdda 0 kakri_fres
 xr2 a out vf ibias_fres2 boost boostb pd pdb vdda 0 kakri_fres
 xr3 a b vf ibias_fres3 boost boostb pd pdb vdda 0 kakri_fres
