@@ -1,0 +1,65 @@
+# VF rail
+
+The trim code is chosen at 27 C and 3.3 V and held to 105 C, where beta is about 35% lower, so S = VF - 2VT must rise with it. At 3.0 V and 105 C the trimmed part needs VF near 3.15 V at tt and near 3.5 V at ss with the passives high. A generator that runs from `vdda` stops near `vdda` - 0.1 V. We therefore run the VF generator from its own rail `vfh`, which `kakri_pump` lifts to about `vdda` + 0.87 `vddl` from the 1 MHz clock.
+
+## Pump
+
+The pump is a cross-coupled two-phase doubler. Two 8 pF flying capacitors (`fa`, `fb`) have their bottom plates on two complementary plate drivers on `vddl`, fed from `pclk`. The cross-coupled NMOS charge each top plate to `vdda` while its driver is low, and the cross-coupled PMOS pass it to `vfh` while the driver is high. A 20 pF reservoir holds `vfh` between transfers. Each gate in the core sees one plate swing at most, so the core devices stay far from their rating.
+
+A 1.15 pF capacitor from each flying node to `vss` divides the plate swing to about 0.87 `vddl`. Without it, `vfh` would rise to `vdda` + `vddl` = 5.58 V at 3.6 V and 1.98 V with no load, which is the state between the enable and the start of the bias. The divider is a capacitor ratio, so it holds over the process and capacitor corners.
+
+| Device | Size | Reason |
+|---|---|---|
+| xcfa, xcfb | 8 pF MIM | output resistance about 60 kOhm, so `vfh` recovers within a few us of the precharge slew |
+| xcda, xcdb | 1.15 pF MIM | lift about 0.87 `vddl`, under 5.5 V at the fast corner with no load |
+| xcres | 20 pF MIM | 30 mV of 2 MHz ripple on `vfh` at the full load |
+| xna, xnb | 4/0.5, p-well at `vdda` | no body effect while charging a plate to `vdda` |
+| xpa, xpb | 8/0.5, n-well at `vfh` | transfer time constant well under the 500 ns half period |
+| plate drivers | 6/0.15 and 12/0.15 | edges of a few ns into 8 pF |
+
+## Clock-presence release
+
+While the clock is absent or `pd` is high, `vfh` is switched to `vdda` by a PMOS (xrel). Every DC operating point is then a real state of the product, the one it enters when the clock stops. In that state VF is capped near `vdda` - 0.1 V as before, and the benches that start from an operating point (trim, noise, loop, fres_dc, headroom, thd) see exactly that.
+
+Two timer nodes (`ta`, `tb`) watch the clock. Each charges a 1 pF capacitor through a weak stack of six 0.42/8 PMOS while its phase is low and is cleared on the other phase. A running clock keeps both near `vss` (0.15 V peak at ff, -40 C), and a clock held at either level lets one rise to `vddl`. Their NOR is `present`. A latch on `vfh` drives the gate of xrel to `vfh` only while `present` is high and `pd` is low. The latch pull-downs see `vddl` only, so they are 8/0.5 against 1/4 latch PMOS, as in the `vddl` up-shifters. Nothing in the detector draws static current, so with `pd` high the pump leaks only.
+
+## VF generator on vfh
+
+Everything that sits above VF runs from `vfh`: the DAC reference and units, the level-shift followers, the first-stage loads, the output stage and the precharge switch of the noise filter. The bit switches, the reference switches for `fast` and `pre`, the precharge switch and the power-down pull-ups have their sources at `vfh`, so their gates come from nine small latches (`kakri_vfgen_lift`) that lift `vdda`-level logic to `vfh`. The diode stacks, the boost and precharge bypass switches and the control logic are unchanged.
+
+## Results
+
+The pump bench runs the whole analog part with the clock through the level shifters, `en` at 2 us, `run` at 22 us and code 63, and stops at 45 us. The figures come from `signoff sim signoff/kakri.toml pump` at the corner given. `vfh_start_us` is the last time `vfh` was more than 5% below its settled level, which is set by the dip during the VF precharge rather than by the first rise (about 3 us after `en`).
+
+| Corner | vfh_max_v | vfh_min_v | VF at code 63 | vfh - VF | vf_ripple_mv | vfh ripple | vfh_start_us | gate_stress_v |
+|---|---|---|---|---|---|---|---|---|
+| tt | 4.775 | 4.736 | 3.524 V | 1.21 V | 0.29 | 39 mV | 8.8 | 4.78 |
+| ss_cold at 105 C (3.0 V, `vddl` 1.62 V, passives high) | 4.349 | 4.278 | 3.909 V | 0.37 V | 0.24 | 35 mV | 11.8 | 4.35 |
+| ff_hot (3.6 V, `vddl` 1.98 V, 105 C) | 5.169 | 5.103 | 4.339 V | 0.76 V | 0.50 | 66 mV | 9.3 | 5.17 |
+| ff_hot at -40 C | 5.234 | 5.189 | 3.238 V | 1.95 V | 0.35 | 44 mV | 8.3 | 5.23 |
+
+At ss, 105 C and 3.0 V the top code reaches 3.91 V, above the 3.5 V that the trimmed part needs there, with 0.37 V left across the output stage. The worst gate stress in the pump is the latch PMOS with its gate at `vss` and its n-well at `vfh`, so it equals the largest `vfh`, 5.23 V at ff and -40 C. A 0.3 mV ripple on a VF near 3.5 V moves S by under 0.02%.
+
+With the clock static, `vfh` sits 3 mV under `vdda` through the release switch. The headroom bench at ss_cold then gives VF = 2.664 V at code 23 and 2.944 V at code 63, as in the first circuit (2.664 V and 2.945 V).
+
+| Bench and corner | Figure | Before the pump |
+|---|---|---|
+| sleep, ff_hot | disabled_na = 26.4 | 21 |
+| supply, tt | active_ua = 24.3 | 24.0 |
+| startup, tt | vf_precharge_us = 12.4, start_us = 9.9 | 12.1, 9.8 |
+| startup, ss_cold | vf_precharge_us = 10.8, start_us = 10.6 | 10.2, 10.0 |
+| startup, ff_hot | vf_precharge_us = 13.0, start_us = 8.8 | 12.6, 8.7 |
+
+## Open points
+
+At code 63 the VF precharge takes 15.5 to 16.2 us from `en` in the pump bench, over the 15 us of the architecture, while the startup bench at code 23 stays near 12 us. The diode node overshoots by about 2% while the bias line is still settling and decays over several microseconds, and the kick from the resistor blocks about 14 us after `en` adds to it. A generator on `vdda` hid this at code 63, because VF was clipped there.
+
+## Failures met
+
+**Floating timer stack.** The first timers switched the gates of the whole 0.42/8 stack with the clock. When a stack turned on, its channel charge came out of inner nodes of a few femtofarads, and the transient drove them to -22 V. The stack gates now sit at `vss` with one short switch at its foot, and the inner nodes stay near `vddl`.
+
+**Precharge slew on a small pump.** With 4 pF flying capacitors and a 10 pF reservoir, the slew of `vf` at the start of the precharge pulled `vfh` down to 2.9 V, under `vdda`, and it took 6 us to recover. A second output device from `vdda` did not help (`vfh` still fell to 3.2 V), because the device on `vfh` always has more gate drive by the lift. It can also conduct backwards once `out` is above `vdda`. We doubled the flying capacitors and the reservoir instead.
+
+**Timer glitches at ff and 105 C.** With 0.25 pF timer capacitors the timers rose to about 0.5 V in each half period at ff_hot, `present` dropped, and the release switch tied `vfh` to `vdda` every cycle (0.45 V of ripple, 4.0 V settled). The capacitors are now 1 pF, and the timers peak at 0.15 V.
+
+**Driver leakage.** The plate drivers at 0.15 um drew 1.3 uA from `vddl` with the clock stopped at ff, 105 C. At 0.5 um they leak 0.3 nA.
