@@ -180,3 +180,154 @@ def gain(input_before, input_after, output_before, output_after):
     if abs(step) < 1e-6:
         raise MeasureError("no input step")
     return (output_after - output_before) / step
+
+
+def biquad_cutoff_hz(f0_hz, q):
+    """The -3 dB frequency of a second-order low-pass.
+
+    With x = f/f0, |H|^2 = 1 / ((1 - x^2)^2 + x^2/Q^2), which is 1/2 at
+    x^2 = 1 - 1/(2Q^2) + sqrt((1 - 1/(2Q^2))^2 + 1).
+    """
+    if not (math.isfinite(f0_hz) and math.isfinite(q)) or f0_hz <= 0 or q <= 0:
+        raise MeasureError(f"no biquad has f0 = {f0_hz} Hz and Q = {q}")
+    a = 1 - 1 / (2 * q * q)
+    return f0_hz * math.sqrt(a + math.sqrt(a * a + 1))
+
+
+def biquad_step(time, f0_hz, q):
+    """Unit step response of a second-order low-pass of unit DC gain, for any Q.
+
+    With a = w0/(2Q), y = 1 - exp(-a t) (cos(wd t) + a sin(wd t)/wd), wd = w0 sqrt(1 - 1/(4Q^2)),
+    above Q = 1/2, and y = 1 - exp(-a t) (cosh(b t) + a sinh(b t)/b), b = w0 sqrt(1/(4Q^2) - 1),
+    below. The sine and sinh terms are written so that they tend to a t at Q = 1/2, and
+    the hyperbolic ones as two decaying exponentials, which cannot overflow.
+    """
+    time = np.asarray(time, float)
+    omega = 2 * math.pi * f0_hz
+    decay = omega / (2 * q)
+    if q > 0.5:
+        damped = omega * math.sqrt(1 - 1 / (4 * q * q))
+        envelope = np.exp(-decay * time)
+        return 1 - envelope * (np.cos(damped * time) + decay * time * np.sinc(damped * time / math.pi))
+    spread = omega * math.sqrt(max(1 / (4 * q * q) - 1, 0.0))
+    slow = np.exp(-(decay - spread) * time)
+    fast = np.exp(-(decay + spread) * time)
+    if spread == 0:
+        return 1 - slow * (1 + decay * time)
+    twice = 2 * spread * time
+    difference = np.where(twice < 1, fast * np.expm1(np.minimum(twice, 1)), slow - fast) / (2 * spread)
+    return 1 - (slow + fast) / 2 - decay * difference
+
+
+def _step_basis(tau, f0_hz, q, step_volts):
+    return np.column_stack([np.ones_like(tau), step_volts * (1 - biquad_step(tau, f0_hz, q))])
+
+
+def _projected_residual(tau, wave, f0_hz, q, step_volts):
+    basis = _step_basis(tau, f0_hz, q, step_volts)
+    coefficients = np.linalg.lstsq(basis, wave, rcond=None)[0]
+    return wave - basis @ coefficients, coefficients
+
+
+def fit_biquad_step(time, signal, step_time, step_volts, points=2000):
+    """Least-squares fit of a biquad's response to an input step of step_volts at step_time.
+
+    The model is H(s) = -K w0^2 / (s^2 + s w0/Q + w0^2), so after the step
+
+        out(t) = final + K step_volts (1 - y(t - step_time))
+
+    with y the unit step response above. The record from step_time on is resampled on
+    an even grid, so the simulator's dense steps at the edge carry no extra weight.
+    For each f0 and Q the model is linear in final and K, which come from a linear
+    solve. f0 and Q start from the best point of a grid and are then refined by
+    Gauss-Newton steps on log f0 and log Q.
+
+    Returns f0 (Hz), Q, K, final (V) and the rms residual (V).
+    """
+    time = np.asarray(time, float)
+    signal = np.asarray(signal, float)
+    _check(time, signal)
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise")
+    if abs(step_volts) < 1e-6:
+        raise MeasureError("no input step")
+    if not time[0] <= step_time < time[-1]:
+        raise MeasureError(f"the step at {step_time} s is not inside the record")
+    span = time[-1] - step_time
+    tau = np.linspace(0, span, points)
+    wave = np.interp(step_time + tau, time, signal)
+
+    # grid from a twentieth of a cycle in the record to ten points a cycle
+    lowest, highest = 0.05 / span, 0.1 * points / span
+    frequencies = np.geomspace(lowest, highest, 121)
+    qualities = np.geomspace(0.2, 5.0, 33)
+    cost = [[np.sum(_projected_residual(tau, wave, f0, q, step_volts)[0] ** 2) for q in qualities] for f0 in frequencies]
+    row, column = np.unravel_index(np.argmin(cost), (len(frequencies), len(qualities)))
+    guess = np.log([frequencies[row], qualities[column]])
+
+    # Gauss-Newton on (log f0, log Q), with the Jacobian by central differences
+    delta = 1e-6
+    for _ in range(100):
+        residual = _projected_residual(tau, wave, *np.exp(guess), step_volts)[0]
+        jacobian = np.empty((points, 2))
+        for index in range(2):
+            offset = np.zeros(2)
+            offset[index] = delta
+            high = _projected_residual(tau, wave, *np.exp(guess + offset), step_volts)[0]
+            low = _projected_residual(tau, wave, *np.exp(guess - offset), step_volts)[0]
+            jacobian[:, index] = (high - low) / (2 * delta)
+        change = np.linalg.lstsq(jacobian, -residual, rcond=None)[0]
+        # halve a step that makes the fit worse
+        for _ in range(30):
+            trial = _projected_residual(tau, wave, *np.exp(guess + change), step_volts)[0]
+            if np.sum(trial ** 2) <= np.sum(residual ** 2):
+                break
+            change /= 2
+        guess = guess + change
+        if np.max(np.abs(change)) < 1e-9:
+            break
+    else:
+        raise MeasureError("the biquad fit does not converge")
+
+    f0, q = np.exp(guess)
+    if not (lowest < f0 < highest and qualities[0] / 2 < q < qualities[-1] * 2):
+        raise MeasureError(f"no biquad fits the step (f0 {f0:.4g} Hz, Q {q:.4g})")
+    residual, (final, gain) = _projected_residual(tau, wave, f0, q, step_volts)
+    rms = float(np.sqrt(np.mean(residual ** 2)))
+    if not abs(gain * step_volts) > 10 * rms + 1e-9:
+        raise MeasureError(f"the output barely moves with the step ({gain * step_volts * 1e3:.3g} mV, rms residual {rms * 1e3:.3g} mV)")
+    return float(f0), float(q), float(gain), float(final), rms
+
+
+def negative_noise_pct(integrated):
+    """Share of the integrated output noise power that negative noise generators take off, in percent.
+
+    integrated holds ngspice's noise2 plot in V^2 (set sqrnoise), by name: onoise_total,
+    and for each device a total and one entry a generator, for example
+    onoise_total.m.x1.msky130_fd_pr__nfet_g5v0d10v5 and its .id and .1overf, or
+    onoise_total_r1 and onoise_total_r1_thermal. The figure sums the magnitudes of the
+    generators (one noise source of one device each) that come out negative and divides
+    by onoise_total. Device totals are left out, since each adds its own generators.
+    """
+    if "onoise_total" not in integrated:
+        raise MeasureError("no onoise_total among the integrated noise figures")
+    values = {name: value for name, value in integrated.items() if name.startswith(("onoise_total.", "onoise_total_"))}
+    if not values:
+        raise MeasureError("no device contributions among the integrated noise figures (pts_per_summary unset?)")
+    if not all(math.isfinite(value) for value in values.values()) or not math.isfinite(integrated["onoise_total"]):
+        raise MeasureError("an integrated noise figure is not a number")
+
+    # a name that continues as another name is a device total
+    parents = set()
+    for name in values:
+        for index, character in enumerate(name):
+            if character in "._" and index > len("onoise_total"):
+                parents.add(name[:index])
+    generators = [value for name, value in values.items() if name not in parents]
+
+    total = integrated["onoise_total"]
+    if total <= 0:
+        raise MeasureError(f"integrated output noise of {total} V^2")
+    if not math.isclose(math.fsum(generators), total, rel_tol=1e-6):
+        raise MeasureError(f"the generators add to {math.fsum(generators)} V^2, not to onoise_total = {total} V^2")
+    return 100 * -math.fsum(value for value in generators if value < 0) / total

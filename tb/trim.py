@@ -44,19 +44,35 @@ def dac_lines(code, prefix):
     return [f"{prefix}vdac{bit} dac_l{bit} 0 {'{vddl}' if level else '0'}" for bit, level in enumerate(trim_table.bits(code))]
 
 
+def code_lines(code):
+    return [f"alter vdac{bit} dc = {'$&vddl_volts' if level else '0'}" for bit, level in enumerate(trim_table.bits(code))]
+
+
 def operating_point_lines(code, name):
-    lines = [f"alter vdac{bit} dc = {'$&vddl_volts' if level else '0'}" for bit, level in enumerate(trim_table.bits(code))]
-    return lines + ["op", f"let out_dc_{name} = v(out)", f'echo "out_dc_{name} = $&out_dc_{name}"']
+    return code_lines(code) + ["op", f"let out_dc_{name} = v(out)", f'echo "out_dc_{name} = $&out_dc_{name}"']
+
+
+def ac_lines(name):
+    return ["ac dec 40 100 100k", "let gain = mag(v(out))", f"wrdata {name}.txt gain"]
 
 
 def sweep_lines(code, name):
-    return operating_point_lines(code, name) + ["ac dec 40 100 100k", "let gain = mag(v(out))", f"wrdata {name}.txt gain"]
+    return operating_point_lines(code, name) + ac_lines(name)
+
+
+def search_lines(code, name):
+    """A sweep without the operating point before it, which the search never reads."""
+    return code_lines(code) + ac_lines(name)
 
 
 def noise_lines(code, name):
+    # sqrnoise keeps every integrated figure in V^2 with its sign; without it ngspice
+    # takes square roots and a negative contribution becomes nan. The last argument asks
+    # for the contribution of every noise generator.
     return operating_point_lines(code, name) + [
-        "noise v(out) vsig dec 20 20 20k", "setplot noise2", "let noise_uvrms = onoise_total*1e6",
-        'echo "noise_uvrms = $&noise_uvrms"']
+        "set sqrnoise", "noise v(out) vsig dec 20 20 20k 1", "setplot noise2",
+        "let noise_uvrms = sqrt(onoise_total)*1e6", 'echo "noise_uvrms = $&noise_uvrms"',
+        f"print all > {name}_total.txt"]
 
 
 def deck(header, netlist, runs, title):
@@ -92,21 +108,74 @@ def simulate(folder, name, text):
         raise measure.MeasureError(f"ngspice failed on {path}")
 
 
+def read_printed(path):
+    """Values that ngspice's print wrote as 'name = value' lines."""
+    if not path.is_file():
+        raise measure.MeasureError(f"{path}: no such file")
+    values = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.fullmatch(r"\s*(\S+) = (\S+)\s*", line)
+        if match:
+            try:
+                values[match[1]] = float(match[2])
+            except ValueError:
+                raise measure.MeasureError(f"{path}: not a number: {line!r}") from None
+    return values
+
+
 def cutoff(folder, name):
     columns = measure.read_columns(folder / f"{name}.txt", ["gain"])
     return columns["scale"], columns["gain"], measure.cutoff_hz(columns["scale"], columns["gain"])
 
 
+def nearest_entry(cutoff_of, count, target=TARGET_HZ):
+    """Bisection for the entry whose cutoff lies nearest target, given that the cutoff rises with the entry.
+
+    cutoff_of(entry) runs one sweep. Returns the entry, its cutoff, and the cutoffs
+    tried as (entry, cutoff) in the order they were run. On a tie the lower entry wins.
+    """
+    tried = []
+    below, above = -1, count
+    while above - below > 1:
+        middle = (below + above) // 2
+        tried.append((middle, cutoff_of(middle)))
+        if tried[-1][1] < target:
+            below = middle
+        else:
+            above = middle
+
+    # A table that does not rise would send the bisection astray, so stop rather than guess.
+    ordered = sorted(tried)
+    if any(low[1] >= high[1] for low, high in zip(ordered, ordered[1:])):
+        raise measure.MeasureError("the cutoff does not rise with the entry: "
+                                   + ", ".join(f"trim {entry} {value:.1f} Hz" for entry, value in ordered))
+
+    found = dict(tried)
+    candidates = [entry for entry in (below, above) if entry in found]
+    best = min(candidates, key=lambda entry: (abs(found[entry] / target - 1), entry))
+    return best, found[best], tried
+
+
 def search(folder, header, netlist, table):
-    """The trim entry whose cutoff at 27 C and 3.3 V lies nearest 4.0 kHz, and that cutoff."""
+    """The trim entry whose cutoff at 27 C and 3.3 V lies nearest 4.0 kHz, and that cutoff.
+
+    Every sweep is its own ngspice session. A session costs about 5 s to read the kit
+    and the netlist, against about 37 s for one sweep with its operating point (both at
+    tt on a loaded machine), so the decisions stay here, on the same cutoff measure as
+    every other figure.
+    """
     search_header = folder / "header_trim.spice"
     search_header.write_text(at_trim_conditions(header.read_text()))
-    entries = [(code, f"search{index}", sweep_lines) for index, code in enumerate(table)]
-    simulate(folder, "search", deck(search_header, netlist, entries, "trim search at 27 C, 3.3 V"))
-    found = [cutoff(folder, name)[2] for _, name, _ in entries]
-    print("search at 27 C, 3.3 V: " + ", ".join(f"trim {index} {value:.1f} Hz" for index, value in enumerate(found)))
-    best = min(range(len(table)), key=lambda index: abs(found[index] / TARGET_HZ - 1))
-    return best, found[best]
+
+    def cutoff_of(entry):
+        name = f"search{entry}"
+        simulate(folder, name, deck(search_header, netlist, [(table[entry], name, search_lines)],
+                                    f"trim search at 27 C, 3.3 V, entry {entry}"))
+        return cutoff(folder, name)[2]
+
+    best, found, tried = nearest_entry(cutoff_of, len(table))
+    print("search at 27 C, 3.3 V: " + ", ".join(f"trim {entry} {value:.1f} Hz" for entry, value in tried))
+    return best, found
 
 
 def main(noise=False):
@@ -120,6 +189,7 @@ def main(noise=False):
     print(f"code = {table[best]}")
     if noise:
         simulate(folder, "noise", deck(header, netlist, [(table[best], "trimmed", noise_lines)], "noise at the corner"))
+        print(f"noise_negative_pct = {measure.negative_noise_pct(read_printed(folder / 'trimmed_total.txt')):.4g}")
         return 0
 
     checks = [(table[best], "trimmed", sweep_lines), (table[trim_table.MIDDLE], "untrimmed", sweep_lines)]

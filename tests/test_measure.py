@@ -168,3 +168,127 @@ def test_garbled_file(tmp_path, text):
     path.write_text(text)
     with pytest.raises(MeasureError):
         measure.read_columns(path, ["out", "vin"])
+
+
+# biquad fit
+
+def recorded_step(f0, q, gain, final, noise=1e-4, seed=5):
+    """An inverting biquad's response to a 50 mV input step at 150 us, on the simulator's uneven grid."""
+    time = uneven_time(400e-6, 8000, seed)
+    start = 150e-6
+    after = np.clip(time - start, 0, None)
+    out = final + gain * 0.05 * (1 - measure.biquad_step(after, f0, q))
+    return time, out + np.random.default_rng(seed).normal(0, noise, len(time))
+
+
+@pytest.mark.parametrize("f0, q", [(4000, 1 / math.sqrt(2)), (3000, 0.5), (5500, 1.2), (4000, 0.35), (2000, 0.9)])
+def test_fit_recovers_biquad(f0, q):
+    time, out = recorded_step(f0, q, 1.0, 1.60)
+    fitted_f0, fitted_q, gain, final, rms = measure.fit_biquad_step(time, out, 150e-6, 0.05)
+    assert fitted_f0 == pytest.approx(f0, rel=5e-3)
+    assert fitted_q == pytest.approx(q, rel=5e-3)
+    assert gain == pytest.approx(1.0, rel=5e-3)
+    assert final == pytest.approx(1.60, abs=2e-4)
+    assert rms < 2e-4
+
+
+def test_fit_gain_and_sign():
+    # half the gain, and a response that rises with the input
+    time, out = recorded_step(4000, 0.707, 0.5, 1.625)
+    assert measure.fit_biquad_step(time, out, 150e-6, 0.05)[2] == pytest.approx(0.5, rel=5e-3)
+    time, out = recorded_step(4000, 0.707, -1.0, 1.70)
+    f0, q, gain, final, _ = measure.fit_biquad_step(time, out, 150e-6, 0.05)
+    assert gain == pytest.approx(-1.0, rel=5e-3)
+    assert final == pytest.approx(1.70, abs=2e-4)
+    assert f0 == pytest.approx(4000, rel=5e-3)
+
+
+def test_fit_ignores_the_record_before_the_step():
+    time, out = recorded_step(4000, 0.707, 1.0, 1.60)
+    out[time < 100e-6] += 0.2
+    assert measure.fit_biquad_step(time, out, 150e-6, 0.05)[0] == pytest.approx(4000, rel=5e-3)
+
+
+def test_fit_step_response_shape():
+    # 4.3% overshoot at Q = 1/sqrt(2), at t = pi / wd
+    peak = math.pi / (2 * math.pi * 4000 * math.sqrt(0.5))
+    assert measure.biquad_step(np.array([peak]), 4000, 1 / math.sqrt(2))[0] == pytest.approx(1.0432, abs=1e-4)
+    # critical damping from either side
+    time = np.linspace(0, 500e-6, 11)
+    critical = 1 - np.exp(-2 * math.pi * 4000 * time) * (1 + 2 * math.pi * 4000 * time)
+    for q in (0.5, 0.5 - 1e-9, 0.5 + 1e-9):
+        assert measure.biquad_step(time, 4000, q) == pytest.approx(critical, abs=1e-7)
+
+
+@pytest.mark.parametrize("change", ["flat", "short", "nan", "no step", "outside"])
+def test_fit_bad_input(change):
+    time, out = recorded_step(4000, 0.707, 1.0, 1.60)
+    step_time, step_volts = 150e-6, 0.05
+    if change == "flat":
+        out = np.full_like(time, 1.65)
+    elif change == "short":
+        time, out = time[:1], out[:1]
+    elif change == "nan":
+        out[4000] = np.nan
+    elif change == "no step":
+        step_volts = 0.0
+    elif change == "outside":
+        step_time = 500e-6
+    with pytest.raises(MeasureError):
+        measure.fit_biquad_step(time, out, step_time, step_volts)
+
+
+def test_biquad_cutoff():
+    assert measure.biquad_cutoff_hz(4000, 1 / math.sqrt(2)) == pytest.approx(4000, rel=1e-12)
+    # a peaking section, against the swept response
+    assert measure.biquad_cutoff_hz(4000, 2.0) == pytest.approx(measure.cutoff_hz(SWEEP, biquad(SWEEP, 4000, 2.0)), rel=2e-3)
+    # two coincident real poles: |H|^2 = 1 / (1 + x^2)^2
+    assert measure.biquad_cutoff_hz(4000, 0.5) == pytest.approx(4000 * math.sqrt(math.sqrt(2) - 1), rel=1e-12)
+    for f0, q in [(0, 0.7), (4000, 0), (4000, -0.7), (math.nan, 0.7)]:
+        with pytest.raises(MeasureError):
+            measure.biquad_cutoff_hz(f0, q)
+
+
+# negative noise
+
+def noise_figures(switch_id, resistor=3e-9):
+    nmos = "onoise_total.m.xdut.xsw.msky130_fd_pr__nfet_g5v0d10v5"
+    pmos = "onoise_total.m.xdut.xp.msky130_fd_pr__pfet_g5v0d10v5"
+    figures = {
+        f"{nmos}.id": switch_id, f"{nmos}.1overf": 2e-10, nmos: switch_id + 2e-10,
+        f"{pmos}.id": 1e-9, f"{pmos}.1overf": 0.0, pmos: 1e-9,
+        "onoise_total_xdut.xbias.r1_thermal": resistor, "onoise_total_xdut.xbias.r1_1overf": 0.0,
+        "onoise_total_xdut.xbias.r1": resistor,
+        "inoise_total": 1.0,
+    }
+    figures["onoise_total"] = switch_id + 2e-10 + 1e-9 + resistor
+    return figures
+
+
+def test_negative_noise_share():
+    # the switch's channel takes 0.1 nV^2 off 4.1 nV^2; its flicker term does not hide it
+    assert measure.negative_noise_pct(noise_figures(-1e-10)) == pytest.approx(100 * 1e-10 / 4.1e-9)
+    assert measure.negative_noise_pct(noise_figures(1e-10)) == 0.0
+
+
+def test_negative_noise_adds_every_generator():
+    figures = noise_figures(-1e-10, resistor=-5e-11)
+    figures["onoise_total"] = -1e-10 + 2e-10 + 1e-9 - 5e-11
+    assert measure.negative_noise_pct(figures) == pytest.approx(100 * 1.5e-10 / figures["onoise_total"])
+
+
+@pytest.mark.parametrize("change", ["no total", "no devices", "nan", "sum", "negative total"])
+def test_negative_noise_bad_input(change):
+    figures = noise_figures(-1e-10)
+    if change == "no total":
+        del figures["onoise_total"]
+    elif change == "no devices":
+        figures = {"onoise_total": 1e-9, "inoise_total": 1.0}
+    elif change == "nan":
+        figures["onoise_total.m.xdut.xp.msky130_fd_pr__pfet_g5v0d10v5.id"] = math.nan
+    elif change == "sum":
+        figures["onoise_total"] *= 1.01
+    elif change == "negative total":
+        figures = {"onoise_total": -1e-10, "onoise_total_r1_thermal": -1e-10, "onoise_total_r1": -1e-10}
+    with pytest.raises(MeasureError):
+        measure.negative_noise_pct(figures)
