@@ -219,30 +219,58 @@ def biquad_step(time, f0_hz, q):
     return 1 - (slow + fast) / 2 - decay * difference
 
 
-def _step_basis(tau, f0_hz, q, step_volts):
-    return np.column_stack([np.ones_like(tau), step_volts * (1 - biquad_step(tau, f0_hz, q))])
+def biquad_free(time, f0_hz, q):
+    """Two independent free responses of the same low-pass, each starting near 1, for any Q.
+
+    Above Q = 1/2 they are exp(-a t) cos(wd t) and w0 exp(-a t) sin(wd t)/wd, below it
+    the two real exponentials, and at Q = 1/2 exp(-a t) and w0 t exp(-a t).
+    """
+    time = np.asarray(time, float)
+    omega = 2 * math.pi * f0_hz
+    decay = omega / (2 * q)
+    if q > 0.5:
+        damped = omega * math.sqrt(1 - 1 / (4 * q * q))
+        envelope = np.exp(-decay * time)
+        return envelope * np.cos(damped * time), envelope * omega * time * np.sinc(damped * time / math.pi)
+    spread = omega * math.sqrt(max(1 / (4 * q * q) - 1, 0.0))
+    if spread == 0:
+        envelope = np.exp(-decay * time)
+        return envelope, envelope * omega * time
+    return np.exp(-(decay - spread) * time), np.exp(-(decay + spread) * time)
 
 
-def _projected_residual(tau, wave, f0_hz, q, step_volts):
-    basis = _step_basis(tau, f0_hz, q, step_volts)
+def _step_basis(time, start, step_time, f0_hz, q, step_volts):
+    stepped = step_volts * (1 - biquad_step(np.clip(time - step_time, 0, None), f0_hz, q))
+    return np.column_stack([np.ones_like(time), stepped, *biquad_free(time - start, f0_hz, q)])
+
+
+def _projected_residual(time, wave, start, step_time, f0_hz, q, step_volts):
+    basis = _step_basis(time, start, step_time, f0_hz, q, step_volts)
     coefficients = np.linalg.lstsq(basis, wave, rcond=None)[0]
     return wave - basis @ coefficients, coefficients
 
 
-def fit_biquad_step(time, signal, step_time, step_volts, points=2000):
+def fit_biquad_step(time, signal, start, step_time, step_volts, points=3000):
     """Least-squares fit of a biquad's response to an input step of step_volts at step_time.
 
-    The model is H(s) = -K w0^2 / (s^2 + s w0/Q + w0^2), so after the step
+    The model is H(s) = -K w0^2 / (s^2 + s w0/Q + w0^2) exp(-s d), so after the step
 
-        out(t) = final + K step_volts (1 - y(t - step_time))
+        out(t) = final + K step_volts (1 - y(t - step_time - d))
 
-    with y the unit step response above. The record from step_time on is resampled on
-    an even grid, so the simulator's dense steps at the edge carry no extra weight.
-    For each f0 and Q the model is linear in final and K, which come from a linear
-    solve. f0 and Q start from the best point of a grid and are then refined by
-    Gauss-Newton steps on log f0 and log Q.
+    with y the unit step response above. The delay d stands for the phase lag of poles
+    far above f0 (the resistors' mirrors), which leaves the magnitude below a few f0
+    alone but would otherwise pull f0 down and Q up. The fit runs from start, before the
+    step, to the end of the record, and adds the filter's own free response from start
+    on. A filter that is still settling from an earlier event (the release of its
+    clamps) can so be fitted, and the record before the step sets the level from which
+    it steps, and with it K and d.
 
-    Returns f0 (Hz), Q, K, final (V) and the rms residual (V).
+    The window is resampled on an even grid, so the simulator's dense steps at an edge
+    carry no extra weight. For each f0, Q and d the model is linear in final, K and the
+    free response, which come from a linear solve. f0 and Q start from the best point
+    of a grid at d = 0, and Gauss-Newton steps on log f0, log Q and d refine all three.
+
+    Returns f0 (Hz), Q, K, final (V), d (s) and the rms residual (V).
     """
     time = np.asarray(time, float)
     signal = np.asarray(signal, float)
@@ -251,36 +279,41 @@ def fit_biquad_step(time, signal, step_time, step_volts, points=2000):
         raise MeasureError("time must rise")
     if abs(step_volts) < 1e-6:
         raise MeasureError("no input step")
-    if not time[0] <= step_time < time[-1]:
-        raise MeasureError(f"the step at {step_time} s is not inside the record")
-    span = time[-1] - step_time
-    tau = np.linspace(0, span, points)
-    wave = np.interp(step_time + tau, time, signal)
+    if not time[0] <= start < step_time < time[-1]:
+        raise MeasureError(f"the window from {start} s and the step at {step_time} s do not lie in that order in the record")
+    grid = np.linspace(start, time[-1], points)
+    wave = np.interp(grid, time, signal)
 
-    # grid from a twentieth of a cycle in the record to ten points a cycle
-    lowest, highest = 0.05 / span, 0.1 * points / span
+    # grid from a twentieth of a cycle after the step to ten points a cycle
+    span = time[-1] - step_time
+    lowest, highest = 0.05 / span, 0.1 * points / (time[-1] - start)
     frequencies = np.geomspace(lowest, highest, 121)
     qualities = np.geomspace(0.2, 5.0, 33)
-    cost = [[np.sum(_projected_residual(tau, wave, f0, q, step_volts)[0] ** 2) for q in qualities] for f0 in frequencies]
+    cost = [[np.sum(_projected_residual(grid, wave, start, step_time, f0, q, step_volts)[0] ** 2) for q in qualities]
+            for f0 in frequencies]
     row, column = np.unravel_index(np.argmin(cost), (len(frequencies), len(qualities)))
-    guess = np.log([frequencies[row], qualities[column]])
 
-    # Gauss-Newton on (log f0, log Q), with the Jacobian by central differences
+    # the delay is searched in radians of the first f0, so all three are of order one
+    scale = 1 / (2 * math.pi * frequencies[row])
+
+    def residual_at(parameters):
+        f0, q = np.exp(parameters[:2])
+        return _projected_residual(grid, wave, start, step_time + parameters[2] * scale, f0, q, step_volts)[0]
+
+    # Gauss-Newton, with the Jacobian by central differences
+    guess = np.array([math.log(frequencies[row]), math.log(qualities[column]), 0.0])
     delta = 1e-6
     for _ in range(100):
-        residual = _projected_residual(tau, wave, *np.exp(guess), step_volts)[0]
-        jacobian = np.empty((points, 2))
-        for index in range(2):
-            offset = np.zeros(2)
+        residual = residual_at(guess)
+        jacobian = np.empty((points, 3))
+        for index in range(3):
+            offset = np.zeros(3)
             offset[index] = delta
-            high = _projected_residual(tau, wave, *np.exp(guess + offset), step_volts)[0]
-            low = _projected_residual(tau, wave, *np.exp(guess - offset), step_volts)[0]
-            jacobian[:, index] = (high - low) / (2 * delta)
+            jacobian[:, index] = (residual_at(guess + offset) - residual_at(guess - offset)) / (2 * delta)
         change = np.linalg.lstsq(jacobian, -residual, rcond=None)[0]
         # halve a step that makes the fit worse
         for _ in range(30):
-            trial = _projected_residual(tau, wave, *np.exp(guess + change), step_volts)[0]
-            if np.sum(trial ** 2) <= np.sum(residual ** 2):
+            if np.sum(residual_at(guess + change) ** 2) <= np.sum(residual ** 2):
                 break
             change /= 2
         guess = guess + change
@@ -289,14 +322,18 @@ def fit_biquad_step(time, signal, step_time, step_volts, points=2000):
     else:
         raise MeasureError("the biquad fit does not converge")
 
-    f0, q = np.exp(guess)
-    if not (lowest < f0 < highest and qualities[0] / 2 < q < qualities[-1] * 2):
-        raise MeasureError(f"no biquad fits the step (f0 {f0:.4g} Hz, Q {q:.4g})")
-    residual, (final, gain) = _projected_residual(tau, wave, f0, q, step_volts)
+    f0, q = np.exp(guess[:2])
+    delay = guess[2] * scale
+    if not (lowest < f0 < highest and qualities[0] / 2 < q < qualities[-1] * 2 and abs(delay) * f0 < 0.1):
+        raise MeasureError(f"no biquad fits the step (f0 {f0:.4g} Hz, Q {q:.4g}, delay {delay:.3g} s)")
+    if not start <= step_time + delay:
+        raise MeasureError("the fitted step comes before the window")
+    residual, coefficients = _projected_residual(grid, wave, start, step_time + delay, f0, q, step_volts)
+    final, gain = coefficients[:2]
     rms = float(np.sqrt(np.mean(residual ** 2)))
     if not abs(gain * step_volts) > 10 * rms + 1e-9:
         raise MeasureError(f"the output barely moves with the step ({gain * step_volts * 1e3:.3g} mV, rms residual {rms * 1e3:.3g} mV)")
-    return float(f0), float(q), float(gain), float(final), rms
+    return float(f0), float(q), float(gain), float(final), float(delay), rms
 
 
 def negative_noise_pct(integrated):

@@ -12,15 +12,21 @@ import trim_table
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# Sequence (s). run follows en as the sequencer would, with boost left low.
-EN_RISE = 5e-6
-RUN_RISE = 25e-6
-STEP_TIME = 150e-6
+# Sequence (s). run rises 40 us after en, where the sequencer releases the clamps after
+# JOIN, and boost stays low. A release 20 us after en comes while vf and the resistors'
+# folds are still settling: out then jumps 70 mV at tt and needs some 400 us to settle.
+EN_RISE = 2e-6
+RUN_RISE = 42e-6
+STEP_TIME = 160e-6
 STOP = 400e-6
 STEP_VOLTS = 0.05
 
-# The pump and the vf precharge settle within about 20 us of en, and the filter
-# leaves its clamped rest at RUN_RISE. Margins are taken from here on.
+# The fit starts once the release has passed and carries the filter's free response
+# from there, which takes up what is left of the release at the step.
+FIT_FROM = 72e-6
+
+# Margins are taken from here on, well after the pump and the vf precharge, which
+# settle within about 20 us of en.
 SETTLED = 100e-6
 
 # Input level just before the step and at the end of the record (s)
@@ -37,7 +43,7 @@ vvddl vddl 0 {{vddl}}
 vvcm vcm_source 0 1.65
 rvcm vcm_source vcm 100
 
-* input through its source impedance, stepped once the filter has settled
+* input through its source impedance, stepped once the clamps have let go
 vsig sig 0 pwl(0 1.65 {step} 1.65 {step_end} {high})
 rsig sig vin 1k
 cout out 0 5p
@@ -83,7 +89,7 @@ def figures(columns, ac_cutoff_hz):
     input_step = measure.mean_between(time, columns["vin"], *AFTER) - measure.mean_between(time, columns["vin"], *BEFORE)
     if abs(input_step / STEP_VOLTS - 1) > 0.05:
         raise measure.MeasureError(f"the input stepped by {input_step * 1e3:.2f} mV, not by {STEP_VOLTS * 1e3:.0f} mV")
-    f0, q, gain, final, rms = measure.fit_biquad_step(time, columns["out"], STEP_TIME, input_step)
+    f0, q, gain, final, delay, rms = measure.fit_biquad_step(time, columns["out"], FIT_FROM, STEP_TIME, input_step)
     step_cutoff = measure.biquad_cutoff_hz(f0, q)
 
     settled = time >= SETTLED
@@ -98,6 +104,7 @@ def figures(columns, ac_cutoff_hz):
         "step_q": q,
         "step_gain": gain,
         "step_final_v": final,
+        "step_delay_us": delay * 1e6,
         "step_fit_rms_uv": rms * 1e6,
         "ac_cutoff_hz": ac_cutoff_hz,
         "step_agreement_pct": abs(step_cutoff - ac_cutoff_hz) / ac_cutoff_hz * 100,

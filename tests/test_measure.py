@@ -172,10 +172,10 @@ def test_garbled_file(tmp_path, text):
 
 # biquad fit
 
-def recorded_step(f0, q, gain, final, noise=1e-4, seed=5):
+def recorded_step(f0, q, gain, final, noise=1e-4, seed=5, delay=0.0):
     """An inverting biquad's response to a 50 mV input step at 150 us, on the simulator's uneven grid."""
     time = uneven_time(400e-6, 8000, seed)
-    start = 150e-6
+    start = 150e-6 + delay
     after = np.clip(time - start, 0, None)
     out = final + gain * 0.05 * (1 - measure.biquad_step(after, f0, q))
     return time, out + np.random.default_rng(seed).normal(0, noise, len(time))
@@ -184,29 +184,67 @@ def recorded_step(f0, q, gain, final, noise=1e-4, seed=5):
 @pytest.mark.parametrize("f0, q", [(4000, 1 / math.sqrt(2)), (3000, 0.5), (5500, 1.2), (4000, 0.35), (2000, 0.9)])
 def test_fit_recovers_biquad(f0, q):
     time, out = recorded_step(f0, q, 1.0, 1.60)
-    fitted_f0, fitted_q, gain, final, rms = measure.fit_biquad_step(time, out, 150e-6, 0.05)
+    fitted_f0, fitted_q, gain, final, delay, rms = measure.fit_biquad_step(time, out, 100e-6, 150e-6, 0.05)
     assert fitted_f0 == pytest.approx(f0, rel=5e-3)
     assert fitted_q == pytest.approx(q, rel=5e-3)
     assert gain == pytest.approx(1.0, rel=5e-3)
     assert final == pytest.approx(1.60, abs=2e-4)
+    assert abs(delay) < 0.2e-6
     assert rms < 2e-4
+
+
+@pytest.mark.parametrize("delay", [1e-6, 3e-6, 6e-6])
+def test_fit_takes_the_lag_as_a_delay(delay):
+    # a late step must not read as a lower f0
+    time, out = recorded_step(4000, 1 / math.sqrt(2), 1.0, 1.60, delay=delay)
+    f0, q, gain, _, fitted_delay, _ = measure.fit_biquad_step(time, out, 100e-6, 150e-6, 0.05)
+    assert f0 == pytest.approx(4000, rel=5e-3)
+    assert q == pytest.approx(1 / math.sqrt(2), rel=5e-3)
+    assert fitted_delay == pytest.approx(delay, abs=0.2e-6)
 
 
 def test_fit_gain_and_sign():
     # half the gain, and a response that rises with the input
     time, out = recorded_step(4000, 0.707, 0.5, 1.625)
-    assert measure.fit_biquad_step(time, out, 150e-6, 0.05)[2] == pytest.approx(0.5, rel=5e-3)
+    assert measure.fit_biquad_step(time, out, 100e-6, 150e-6, 0.05)[2] == pytest.approx(0.5, rel=5e-3)
     time, out = recorded_step(4000, 0.707, -1.0, 1.70)
-    f0, q, gain, final, _ = measure.fit_biquad_step(time, out, 150e-6, 0.05)
+    f0, q, gain, final, _, _ = measure.fit_biquad_step(time, out, 100e-6, 150e-6, 0.05)
     assert gain == pytest.approx(-1.0, rel=5e-3)
     assert final == pytest.approx(1.70, abs=2e-4)
     assert f0 == pytest.approx(4000, rel=5e-3)
 
 
-def test_fit_ignores_the_record_before_the_step():
+def test_fit_ignores_the_record_before_the_window():
     time, out = recorded_step(4000, 0.707, 1.0, 1.60)
-    out[time < 100e-6] += 0.2
-    assert measure.fit_biquad_step(time, out, 150e-6, 0.05)[0] == pytest.approx(4000, rel=5e-3)
+    out[time < 99e-6] += 0.2
+    assert measure.fit_biquad_step(time, out, 100e-6, 150e-6, 0.05)[0] == pytest.approx(4000, rel=5e-3)
+
+
+@pytest.mark.parametrize("f0, q", [(4000, 1 / math.sqrt(2)), (3000, 0.5), (5500, 1.2), (4000, 0.35)])
+def test_fit_with_the_filter_still_settling(f0, q):
+    # released from its clamps at 25 us: 70 mV off, moving, and far from settled at the step
+    time, out = recorded_step(f0, q, 1.0, 1.60)
+    released = np.clip(time - 25e-6, 0, None)
+    first, second = measure.biquad_free(released, f0, q)
+    out += np.where(time >= 25e-6, 0.07 * first - 0.03 * second, 0.0)
+    fitted_f0, fitted_q, gain, final, _, _ = measure.fit_biquad_step(time, out, 60e-6, 150e-6, 0.05)
+    assert fitted_f0 == pytest.approx(f0, rel=5e-3)
+    assert fitted_q == pytest.approx(q, rel=5e-3)
+    assert gain == pytest.approx(1.0, rel=5e-3)
+    assert final == pytest.approx(1.60, abs=2e-4)
+
+
+def test_free_response_solves_the_biquad():
+    # y'' + (w0/Q) y' + w0^2 y = 0 for both, by differences on a fine grid
+    time = np.linspace(0, 400e-6, 400001)
+    spacing = time[1] - time[0]
+    for f0, q in [(4000, 0.707), (4000, 0.5), (4000, 0.3)]:
+        omega = 2 * math.pi * f0
+        for wave in measure.biquad_free(time, f0, q):
+            slope = np.gradient(wave, spacing)
+            curvature = np.gradient(slope, spacing)
+            left = curvature + omega / q * slope + omega ** 2 * wave
+            assert np.max(np.abs(left[10:-10])) < 1e-5 * omega ** 2
 
 
 def test_fit_step_response_shape():
@@ -220,7 +258,7 @@ def test_fit_step_response_shape():
         assert measure.biquad_step(time, 4000, q) == pytest.approx(critical, abs=1e-7)
 
 
-@pytest.mark.parametrize("change", ["flat", "short", "nan", "no step", "outside"])
+@pytest.mark.parametrize("change", ["flat", "short", "nan", "no step", "outside", "start after the step"])
 def test_fit_bad_input(change):
     time, out = recorded_step(4000, 0.707, 1.0, 1.60)
     step_time, step_volts = 150e-6, 0.05
@@ -234,8 +272,9 @@ def test_fit_bad_input(change):
         step_volts = 0.0
     elif change == "outside":
         step_time = 500e-6
+    start = 200e-6 if change == "start after the step" else 100e-6
     with pytest.raises(MeasureError):
-        measure.fit_biquad_step(time, out, step_time, step_volts)
+        measure.fit_biquad_step(time, out, start, step_time, step_volts)
 
 
 def test_biquad_cutoff():

@@ -113,6 +113,9 @@ def step_record(stage_dip=0.0, drain_dip=(0.0,) * 6, f0=4000, q=1 / math.sqrt(2)
     record = {"scale": time}
     record["vin"] = np.where(stepped, 1.65 + step.STEP_VOLTS, 1.65)
     record["out"] = np.where(stepped, 1.60 + step.STEP_VOLTS * (1 - measure.biquad_step(after, f0, q)), 1.65)
+    # the release of the clamps throws the output off, and it is still settling at the step
+    released = np.clip(time - step.RUN_RISE, 0, None)
+    record["out"] += np.where(time >= step.RUN_RISE, 0.07 * measure.biquad_free(released, f0, q)[0], 0.0)
     record["vf"] = np.full_like(time, 2.9)
     # margins start large at power-up, which must not count, and dip once after SETTLED
     early = time < step.SETTLED / 2
@@ -132,6 +135,7 @@ def test_step_figures():
     assert result["step_cutoff_hz"] == pytest.approx(4000, rel=1e-3)
     assert result["step_gain"] == pytest.approx(1.0, rel=1e-3)
     assert result["step_agreement_pct"] < 0.1
+    assert abs(result["step_delay_us"]) < 0.1
     assert result["vfgen_margin_mv"] == pytest.approx(300, abs=0.01)
     assert result["fres_drain_margin_mv"] == pytest.approx(200, abs=0.01)
 
@@ -160,8 +164,9 @@ def test_step_without_an_input_step():
 def test_step_deck_keeps_the_sequence():
     text = step.step_deck(Path("header.spice"), Path("cells.spice"), 7, 20)
     assert "vclk clk 0 pulse(0 {vddl} 0.25u 2n 2n 498n 1u)" in text
-    assert "ven en 0 pwl(0 0 5e-06 0 5.002e-06 {vddl})" in text
-    assert "vrun run_l 0 pwl(0 0 2.5e-05 0 2.5002e-05 {vddl})" in text
-    assert "vsig sig 0 pwl(0 1.65 0.00015 1.65 0.000150002 1.7)" in text
+    assert "ven en 0 pwl(0 0 2e-06 0 2.002e-06 {vddl})" in text
+    assert "vrun run_l 0 pwl(0 0 4.2e-05 0 4.2002e-05 {vddl})" in text
+    assert "vsig sig 0 pwl(0 1.65 0.00016 1.65 0.000160002 1.7)" in text
+    assert "tran 0.1u 400u 0 0.25u" in text
     # code 20 is 010100 from dac0
     assert "vdac2 dac_l2 0 {vddl}" in text and "vdac4 dac_l4 0 {vddl}" in text and "vdac0 dac_l0 0 0" in text
