@@ -1,10 +1,7 @@
 """Wake-up of a trimmed part at one corner: trim search, then the wake deck with that code.
 
 The deck tb/wake.sp holds the trim pins at the middle entry; here they are set to
-the entry that the trim search picks at 27 C and 3.3 V for this corner's process.
-With --burst only the first burst and its gain step are simulated, which is all
-that the mismatch samples need.
-"""
+the entry that the trim search picks at 27 C and 3.3 V for this corner's process."""
 
 import os
 import re
@@ -20,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 NAMES = ["out", "vin", "boost", "run", "ready"]
 
 
-def wake_deck(header, netlist, entry, first_burst_only):
+def wake_deck(header, netlist, entry):
     text = (ROOT / "tb" / "wake.sp").read_text()
     title, body = text.split("\n", 1)
     body = body.replace(".include ip/kakri_analog.spice", f".include {ROOT / 'ip' / 'kakri_analog.spice'}")
@@ -30,15 +27,10 @@ def wake_deck(header, netlist, entry, first_burst_only):
         body, count = re.subn(rf"(?m)^vtrim{bit} trim{bit} 0 .*$", f"vtrim{bit} trim{bit} 0 {level}", body)
         if count != 1:
             raise measure.MeasureError(f"tb/wake.sp has no single source on trim{bit}")
-    if first_burst_only:
-        body, count = re.subn(r"(?m)^tran (\S+) 990u ", rf"tran \g<1> {wake_post.FIRST_BURST_END * 1e6:g}u ", body)
-        if count != 1:
-            raise measure.MeasureError("tb/wake.sp has no single tran line to 990 us")
-        title += ", first burst only"
     return f"{title} (trim entry {entry})\n.include {header}\n.include {netlist}\n{body}"
 
 
-def main(first_burst_only):
+def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -49,10 +41,9 @@ def main(first_burst_only):
     print(f"trim = {entry}")
     print(f"code = {table[entry]}")
 
-    trim.simulate(folder, "wake", wake_deck(header, netlist, entry, first_burst_only))
+    trim.simulate(folder, "wake", wake_deck(header, netlist, entry))
     columns = measure.read_columns(folder / "wake_wave.txt", NAMES)
-    bursts = wake_post.BURSTS[:1] if first_burst_only else wake_post.BURSTS
-    for name, value in wake_post.figures(columns, logic_high, bursts).items():
+    for name, value in wake_post.figures(columns, logic_high).items():
         if value == float("inf"):
             print(f"{name}: not measured, the output is still outside the band at the end of its burst")
         else:
@@ -62,7 +53,7 @@ def main(first_burst_only):
 
 if __name__ == "__main__":
     try:
-        sys.exit(main(first_burst_only="--burst" in sys.argv[1:]))
+        sys.exit(main())
     except (measure.MeasureError, trim_table.TableError) as error:
         print(f"error: wake: {error}")
         sys.exit(1)

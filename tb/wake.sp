@@ -7,14 +7,14 @@ vvddl vddl 0 {vddl}
 vvcm vcm_source 0 1.65
 rvcm vcm_source vcm 100
 
-* Burst 1 steps vin down at the rise of en, then steps it up after ready for the gain.
-* Burst 2 steps vin up at the rise of en, so the output leaves rest the other way.
-vsig sig 0 pwl(0 1.90 10u 1.90 10.002u 1.40 310u 1.40 310.002u 1.90 670u 1.90 670.002u 1.40 700u 1.40 700.002u 1.90)
+* Burst 1 steps vin down at the rise of en, burst 2 steps it up at the next rise, so the
+* output leaves rest both ways; the two settled levels give the DC gain.
+vsig sig 0 pwl(0 1.90 10u 1.90 10.002u 1.40 350u 1.40 350.002u 1.90)
 rsig sig vin 1k
 cout out 0 5p
 
 * pins, trim at the middle entry (the wake bench sets the trimmed entry)
-ven en 0 pwl(0 0 10u 0 10.002u {vddl} 660u {vddl} 660.002u 0 700u 0 700.002u {vddl})
+ven en 0 pwl(0 0 10u 0 10.002u {vddl} 310u {vddl} 310.002u 0 350u 0 350.002u {vddl})
 vclk clk 0 pulse(0 {vddl} 0.25u 2n 2n 498n 1u)
 vtrim3 trim3 0 {vddl}
 vtrim2 trim2 0 0
@@ -36,7 +36,7 @@ aout [run_d boost_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d ready_d] [run_l bo
 
 .control
 save v(out) v(vin) v(boost_l) v(run_l) v(ready) v(xdut.a) v(xdut.b) v(xdut.vf) v(xdut.vfh)
-tran 0.1u 990u 0 0.25u
+tran 0.1u 650u 0 0.25u
 wrdata wake_wave.txt v(out) v(vin) v(boost_l) v(run_l) v(ready)
 * inner nodes, for the waveform plots only
 wrdata wake_nodes.txt v(xdut.a) v(xdut.b) v(xdut.vf) v(xdut.vfh)

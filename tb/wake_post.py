@@ -7,13 +7,11 @@ import measure
 BAND = 5e-3
 REST = 1.65
 BURSTS = (
-    # en rise, window for the settled level, next input step, fall of en or end of record (s)
-    {"start": 10e-6, "final": (280e-6, 305e-6), "next": 310e-6, "end": 660e-6},
-    {"start": 700e-6, "final": (960e-6, 990e-6), "next": 990e-6, "end": 990e-6},
+    # en rise, window for the settled level, end of the burst (s); the first ends half a
+    # microsecond before en falls and the clamps take out back to rest
+    {"start": 10e-6, "final": (280e-6, 305e-6), "end": 309.5e-6},
+    {"start": 350e-6, "final": (620e-6, 645e-6), "end": 650e-6},
 )
-GAIN_BEFORE = (280e-6, 305e-6)
-GAIN_AFTER = (630e-6, 655e-6)
-FIRST_BURST_END = 656e-6
 
 
 def first_fall(time, signal, threshold, after):
@@ -23,7 +21,7 @@ def first_fall(time, signal, threshold, after):
 def burst_figures(columns, burst, logic_high):
     time, out = columns["scale"], columns["out"]
     start, final_window = burst["start"], burst["final"]
-    end = min(burst["end"], time[-1])
+    end = burst["end"]
     final = measure.mean_between(time, out, *final_window)
     try:
         settle = measure.settling_time(time[time <= final_window[1]], out[time <= final_window[1]], start, final, BAND)
@@ -40,7 +38,7 @@ def burst_figures(columns, burst, logic_high):
         "boost_end_us": (boost_end - start) * 1e6,
         "error_boost_end_mv": abs(measure.value_at(time, out, boost_end) - final) * 1e3,
         "error_ready_mv": abs(measure.value_at(time, out, ready) - final) * 1e3,
-        "error_after_ready_mv": measure.largest_error(time, out, ready, burst["next"], final) * 1e3,
+        "error_after_ready_mv": measure.largest_error(time, out, ready, end, final) * 1e3,
         "excursion_v": measure.largest_error(time, out, run_rise, end, REST),
     }
 
@@ -50,15 +48,16 @@ def worst(bursts):
     return {name: max(burst[name] for burst in bursts) for name in bursts[0]}
 
 
-def figures(columns, logic_high, bursts=BURSTS):
-    """Worst figures over the bursts given, and the DC gain from the step after the first ready."""
-    result = worst([burst_figures(columns, burst, logic_high) for burst in bursts])
+def figures(columns, logic_high):
+    """Worst figures over the two bursts, and the DC gain between their settled levels."""
+    result = worst([burst_figures(columns, burst, logic_high) for burst in BURSTS])
     time = columns["scale"]
+    first, second = (burst["final"] for burst in BURSTS)
     gain = measure.gain(
-        measure.mean_between(time, columns["vin"], *GAIN_BEFORE),
-        measure.mean_between(time, columns["vin"], *GAIN_AFTER),
-        measure.mean_between(time, columns["out"], *GAIN_BEFORE),
-        measure.mean_between(time, columns["out"], *GAIN_AFTER),
+        measure.mean_between(time, columns["vin"], *first),
+        measure.mean_between(time, columns["vin"], *second),
+        measure.mean_between(time, columns["out"], *first),
+        measure.mean_between(time, columns["out"], *second),
     )
     result["gain"] = abs(gain)
     result["inverting"] = 1.0 if gain < 0 else 0.0

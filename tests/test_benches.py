@@ -17,20 +17,19 @@ def butterworth_step(time, f0):
 
 
 def wake_record(first_f0, second_f0):
-    """Two bursts and a gain step, each a Butterworth step response from rest at 1.65 V."""
-    time = np.linspace(0, 990e-6, 99001)
+    """Two bursts, each a Butterworth step response from rest at 1.65 V, one each way."""
+    time = np.linspace(0, 650e-6, 65001)
     out = np.full_like(time, 1.65)
     vin = np.full_like(time, 1.90)
     first = (time >= 10e-6) & (time < 310e-6)
     out[first] = 1.65 + 0.25 * butterworth_step(time[first] - 10e-6, first_f0)
-    vin[first] = 1.40
-    gain_step = (time >= 310e-6) & (time < 660e-6)
-    out[gain_step] = 1.90 - 0.5 * butterworth_step(time[gain_step] - 310e-6, 4000)
-    second = time >= 700e-6
-    out[second] = 1.65 - 0.25 * butterworth_step(time[second] - 700e-6, second_f0)
-    boost = np.where(((time > 30e-6) & (time < 170e-6)) | ((time > 720e-6) & (time < 860e-6)), 1.8, 0.0)
-    run = np.where(((time > 45e-6) & (time < 660e-6)) | (time > 735e-6), 1.8, 0.0)
-    ready = np.where(((time > 210e-6) & (time < 660e-6)) | (time > 900e-6), 1.8, 0.0)
+    vin[time >= 10e-6] = 1.40
+    second = time >= 350e-6
+    out[second] = 1.65 - 0.25 * butterworth_step(time[second] - 350e-6, second_f0)
+    vin[second] = 1.90
+    boost = np.where(((time > 30e-6) & (time < 170e-6)) | ((time > 370e-6) & (time < 510e-6)), 1.8, 0.0)
+    run = np.where(((time > 45e-6) & (time < 310e-6)) | (time > 385e-6), 1.8, 0.0)
+    ready = np.where(((time > 210e-6) & (time < 310e-6)) | (time > 550e-6), 1.8, 0.0)
     return {"scale": time, "out": out, "vin": vin, "boost": boost, "run": run, "ready": ready}
 
 
@@ -58,30 +57,28 @@ def test_wake_gain_and_edges():
 
 
 def test_wake_join_and_excursion():
-    # the gain step swings out from 1.90 V to 1.40 V, so its undershoot below 1.40 V is the
-    # largest distance from rest; a kick below it after run rises must be seen, one before not
+    # a Butterworth step overshoots by 4.3%, so the largest distance from rest is 0.25 V and its
+    # overshoot; a kick below it after run rises must be seen, one before run not
     record = wake_record(8000, 8000)
-    undershoot = 0.5 * (np.max(butterworth_step(np.linspace(0, 300e-6, 30001), 4000)) - 1)
+    overshoot = 0.25 * (np.max(butterworth_step(np.linspace(0, 300e-6, 30001), 8000)) - 1)
     result = wake_post.figures(record, 1.8)
     assert result["join_us"] == pytest.approx(15.0, abs=0.1)
-    assert result["excursion_v"] == pytest.approx(0.25 + undershoot, abs=1e-4)
+    assert result["excursion_v"] == pytest.approx(0.25 + overshoot, abs=1e-4)
     early = (record["scale"] > 35e-6) & (record["scale"] < 40e-6)
     record["out"][early] = 0.9
-    assert wake_post.figures(record, 1.8)["excursion_v"] == pytest.approx(0.25 + undershoot, abs=1e-4)
-    late = (record["scale"] > 750e-6) & (record["scale"] < 760e-6)
+    assert wake_post.figures(record, 1.8)["excursion_v"] == pytest.approx(0.25 + overshoot, abs=1e-4)
+    late = (record["scale"] > 400e-6) & (record["scale"] < 410e-6)
     record["out"][late] = 0.9
     assert wake_post.figures(record, 1.8)["excursion_v"] == pytest.approx(0.75, abs=1e-4)
 
 
-def test_wake_first_burst_only():
-    # the mismatch runs end after the gain step, and the second burst's settling must not count
-    record = wake_record(8000, 4000)
-    short = {name: values[record["scale"] <= wake_post.FIRST_BURST_END] for name, values in record.items()}
-    result = wake_post.figures(short, 1.8, wake_post.BURSTS[:1])
-    assert result["settle_us"] == pytest.approx(118.6, abs=0.5)
-    assert result["gain"] == pytest.approx(1.0, abs=2e-3)
-    with pytest.raises(measure.MeasureError):
-        wake_post.figures(short, 1.8)
+def test_wake_gain_between_bursts():
+    # an output that settles 10 mV short in the second burst reads as 2% low, whichever sign
+    record = wake_record(8000, 8000)
+    second = record["scale"] >= 350e-6
+    for shift, expected in ((0.01, 0.98), (-0.01, 1.02)):
+        shifted = dict(record, out=record["out"] + np.where(second, shift, 0.0))
+        assert wake_post.figures(shifted, 1.8)["gain"] == pytest.approx(expected, abs=2e-3)
 
 
 def test_worst_in_both_orders():
@@ -93,8 +90,8 @@ def test_worst_in_both_orders():
 
 def test_wake_never_settles():
     record = wake_record(8000, 8000)
-    late = record["scale"] > 900e-6
-    record["out"][late] += 0.02 * np.sin(2 * np.pi * 20e3 * record["scale"][late])
+    late = record["scale"] > 600e-6
+    record["out"][late] += 0.02 * np.sin(2 * np.pi * 40e3 * (record["scale"][late] - 600e-6))
     result = wake_post.figures(record, 1.8)
     assert math.isinf(result["settle_us"])
     assert result["gain"] == pytest.approx(1.0, abs=2e-3)
