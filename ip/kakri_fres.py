@@ -1,15 +1,20 @@
 """Types out ip/kakri_fres.spice, whose stacks and mirrors repeat."""
 
+import sys
 from pathlib import Path
 
 P = dict(
     wpm=3, lpm=20, kpm=2,   # pmos mirrors of the vss devices, 2 in series
     wnm=1, lnm=20, knm=3,   # nmos mirrors of the vss devices, 3 in series
-    wpf=6, lpf=20, kpf=2,   # folded source, 2 in series
+    wpf=20, lpf=20, kpf=1,  # folded source, low vdsat for the fold at 0.3 V
     wnf=1.2, lnf=20,        # fold sinks
-    wnd=4, lnd=20, ks=4,    # ibias diode and fold sinks, 4 in series
+    wnd=4, lnd=20, ks=4,    # ibias diode, 4 in series
+    kse=8,                  # fold sinks, 1/8 of ibias
+    wcf=1, lcf=20, kbf=3,   # vcf diode and its sink
+    wcg=4, lcg=6,           # fold common gate, a quarter of the copy cascode
+    wcc=48,                 # fold copy cascode, wide so that y stays at or below x
     wpr=1.5,                # pb reference diode
-    wpc=12, lpc=6,          # pmos cascodes and common gates, large for matching
+    wpc=12, lpc=6,          # pmos cascodes, large for matching
     wnc=6, lnc=6,           # nmos cascodes, large for matching
     kcn=16, wcn=1,          # vcn stack
     kcp=3, wcp=1,           # vcp stack
@@ -45,6 +50,8 @@ def boost_gate(node, group, typ):
     return [mos(f"xw{group}", node, "boost", group, "vss", 'n', 1, 0.5),
             mos(f"xz{group}", group, "park_n", "vss", "vss", 'n', 1, 0.5)]
 
+OUT = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_suffix(".spice")
+
 L = []
 L.append("* linearised MOS floating resistor")
 L.append("* Typed out by ip/kakri_fres.py: edit the script, not this file.")
@@ -52,7 +59,8 @@ L.append(".subckt kakri_fres n1 n2 vf ibias boost boostb pd pdb vdda vss")
 L.append("")
 heads = {"m1": ["* square-law stacks, equal to the VF generator's diodes",
                  "* m1 and m4 each sit in an isolated p-well tied to the stack source",
-                 "* boost shorts the lower half of every stack"],
+                 "* boost shorts the lower half of every stack, through a transmission gate",
+                 "* on the vf stacks, whose switch sources follow the signal"],
          "m3": []}
 for name, d, g, s in (("m1", "x1", "vf", "n1"), ("m4", "x4", "vf", "n2"),
                       ("m3", "d3", "n1", "vss"), ("m2", "d2", "n2", "vss")):
@@ -60,6 +68,8 @@ for name, d, g, s in (("m1", "x1", "vf", "n1"), ("m4", "x4", "vf", "n2"),
     lines, nodes = stack(name, d, g, s, s, 8, 'n', 1.6, 20)
     L += lines
     L.append(mos(f"xs{name}", nodes[4], "boost", s, s, 'n', 1, 0.5))
+    if g == "vf":
+        L.append(mos(f"xs{name}p", nodes[4], "boostb", s, "vdda", 'p', 1, 0.5))
     L.append("")
 
 # charge balance
@@ -76,6 +86,8 @@ L.append("* long series mirrors for low gm and flicker; cascodes large for match
 L.append("* Boost doubles every mirror and fold with a parallel leg whose gate is switched,")
 L.append("* so the mirror nodes keep their voltage. A mirror node that had to move would")
 L.append("* leave its copies lagging and put about 0.14 pC on each terminal as boost ends.")
+L.append("* Each leg has its own cascode. A shared one would carry twice the current while")
+L.append("* boosted and take the headroom of the copies into a terminal near 2.05 V.")
 for k, gate_terminal, far in (("3", "n1", "n2"), ("2", "n2", "n1")):
     L.append(f"* i{k} into {far} and out of {gate_terminal}")
     L += dev(f"xp{k}d", f"s{k}d", f"d{k}", "vdda", "vdda", 'p', P['wpm'], P['lpm'], P['kpm'])
@@ -84,8 +96,9 @@ for k, gate_terminal, far in (("3", "n1", "n2"), ("2", "n2", "n1")):
     L.append(mos(f"xp{k}ac", far, "vcp", f"s{k}a", "vdda", 'p', P['wpc'], P['lpc']))
     L += dev(f"xp{k}b", f"s{k}b", f"d{k}", "vdda", "vdda", 'p', P['wpm'], P['lpm'], P['kpm'])
     L.append(mos(f"xp{k}bc", f"h{k}", "vcp", f"s{k}b", "vdda", 'p', P['wpc'], P['lpc']))
-    for leg in "dab":
-        L += dev(f"xp{k}{leg}x", f"s{k}{leg}", f"d{k}x", "vdda", "vdda", 'p', P['wpm'], P['lpm'], P['kpm'])
+    for leg, top in (("d", f"d{k}"), ("a", far), ("b", f"h{k}")):
+        L += dev(f"xp{k}{leg}x", f"s{k}{leg}x", f"d{k}x", "vdda", "vdda", 'p', P['wpm'], P['lpm'], P['kpm'])
+        L.append(mos(f"xp{k}{leg}cx", top, "vcp", f"s{k}{leg}x", "vdda", 'p', P['wpc'], P['lpc']))
     L += boost_gate(f"d{k}", f"d{k}x", 'p')
     L.append(mos(f"xn{k}dc", f"h{k}", "vcn", f"t{k}d", "vss", 'n', P['wnc'], P['lnc']))
     lines, _ = stack(f"n{k}d", f"t{k}d", f"h{k}", "vss", "vss", P['knm'], 'n', P['wnm'], P['lnm'])
@@ -93,36 +106,44 @@ for k, gate_terminal, far in (("3", "n1", "n2"), ("2", "n2", "n1")):
     L.append(mos(f"xn{k}oc", gate_terminal, "vcn", f"t{k}o", "vss", 'n', P['wnc'], P['lnc']))
     lines, _ = stack(f"n{k}o", f"t{k}o", f"h{k}", "vss", "vss", P['knm'], 'n', P['wnm'], P['lnm'])
     L.extend(lines)
-    for leg in "do":
-        lines, _ = stack(f"n{k}{leg}x", f"t{k}{leg}", f"h{k}x", "vss", "vss", P['knm'], 'n', P['wnm'], P['lnm'])
+    for leg, top in (("d", f"h{k}"), ("o", gate_terminal)):
+        L.append(mos(f"xn{k}{leg}cx", top, "vcn", f"t{k}{leg}x", "vss", 'n', P['wnc'], P['lnc']))
+        lines, _ = stack(f"n{k}{leg}x", f"t{k}{leg}x", f"h{k}x", "vss", "vss", P['knm'], 'n', P['wnm'], P['lnm'])
         L.extend(lines)
     L += boost_gate(f"h{k}", f"h{k}x", 'n')
     L.append("")
 
 # regulated folds
-L.append("* The common gate holds x about 0.6 V below vdda, above VF - VT, and its drain g")
+L.append("* The common gate holds x 0.25 to 0.3 V below vdda, above VF - VT, and its drain g")
 L.append("* drives the folded source until that carries i1 plus the small sink at g.")
+L.append("* The copy cascode carries i1 as well as the sink current, so it is twelve times")
+L.append("* as wide as the common gate. y then sits at or just below x over the swing and")
+L.append("* the copy stays saturated at 1.2 uA (ss, 105 C, boosted, terminals at 1.25 V).")
 L.append("* A copy, less a second equal sink, leaves the far terminal through an nmos")
 L.append("* mirror. The loop has one high-impedance node (g), so it needs no compensation.")
 for k, x, far in (("1", "x1", "n2"), ("4", "x4", "n1")):
     L.append(f"* i{k} out of {far}")
     L += dev(f"xf{k}", x, f"g{k}", "vdda", "vdda", 'p', P['wpf'], P['lpf'], P['kpf'])
-    L.append(mos(f"xg{k}", f"g{k}", "vcp", x, "vdda", 'p', P['wpc'], P['lpc']))
-    L += dev(f"xe{k}", f"g{k}", "ibias", "vss", "vss", 'n', P['wne'], P['lnf'], P['ks'])
+    L.append(mos(f"xg{k}", f"g{k}", "vcf", x, "vdda", 'p', P['wcg'], P['lcg']))
+    L += dev(f"xe{k}", f"g{k}", "ibias", "vss", "vss", 'n', P['wne'], P['lnf'], P['kse'])
     L += dev(f"xf{k}c", f"y{k}", f"g{k}", "vdda", "vdda", 'p', P['wpf'], P['lpf'], P['kpf'])
-    L.append(mos(f"xf{k}cc", f"q{k}", "vcp", f"y{k}", "vdda", 'p', P['wpc'], P['lpc']))
-    L += dev(f"xe{k}q", f"q{k}", "ibias", "vss", "vss", 'n', P['wne'], P['lnf'], P['ks'])
+    L.append(mos(f"xf{k}cc", f"q{k}", "vcf", f"y{k}", "vdda", 'p', P['wcc'], P['lpc']))
+    L += dev(f"xe{k}q", f"q{k}", "ibias", "vss", "vss", 'n', P['wne'], P['lnf'], P['kse'])
     L.append(mos(f"xq{k}dc", f"q{k}", "vcn", f"r{k}d", "vss", 'n', P['wnc'], P['lnc']))
     L += dev(f"xq{k}d", f"r{k}d", f"q{k}", "vss", "vss", 'n', P['wnm'], P['lnm'], P['knm'])
     L.append(mos(f"xq{k}oc", far, "vcn", f"r{k}o", "vss", 'n', P['wnc'], P['lnc']))
     L += dev(f"xq{k}o", f"r{k}o", f"q{k}", "vss", "vss", 'n', P['wnm'], P['lnm'], P['knm'])
     L.append(f"* boost legs of i{k}")
     L += dev(f"xf{k}x", x, f"g{k}x", "vdda", "vdda", 'p', P['wpf'], P['lpf'], P['kpf'])
-    L += dev(f"xf{k}cx", f"y{k}", f"g{k}x", "vdda", "vdda", 'p', P['wpf'], P['lpf'], P['kpf'])
-    L += dev(f"xe{k}x", f"g{k}", "ibiasx", "vss", "vss", 'n', P['wne'], P['lnf'], P['ks'])
-    L += dev(f"xe{k}qx", f"q{k}", "ibiasx", "vss", "vss", 'n', P['wne'], P['lnf'], P['ks'])
-    L += dev(f"xq{k}dx", f"r{k}d", f"q{k}x", "vss", "vss", 'n', P['wnm'], P['lnm'], P['knm'])
-    L += dev(f"xq{k}ox", f"r{k}o", f"q{k}x", "vss", "vss", 'n', P['wnm'], P['lnm'], P['knm'])
+    L += dev(f"xf{k}cx", f"y{k}x", f"g{k}x", "vdda", "vdda", 'p', P['wpf'], P['lpf'], P['kpf'])
+    L.append(mos(f"xf{k}ccx", f"q{k}", "vcf", f"y{k}x", "vdda", 'p', P['wcc'], P['lpc']))
+    L += dev(f"xe{k}x", f"g{k}", "ibiasx", "vss", "vss", 'n', P['wne'], P['lnf'], P['kse'])
+    L += dev(f"xe{k}qx", f"q{k}", "ibiasx", "vss", "vss", 'n', P['wne'], P['lnf'], P['kse'])
+    L.append(mos(f"xq{k}dcx", f"q{k}", "vcn", f"r{k}dx", "vss", 'n', P['wnc'], P['lnc']))
+    L += dev(f"xq{k}dx", f"r{k}dx", f"q{k}x", "vss", "vss", 'n', P['wnm'], P['lnm'], P['knm'])
+    L.append(mos(f"xq{k}ocx", far, "vcn", f"r{k}ox", "vss", 'n', P['wnc'], P['lnc']))
+    L += dev(f"xq{k}ox", f"r{k}ox", f"q{k}x", "vss", "vss", 'n', P['wnm'], P['lnm'], P['knm'])
+    L.append(mos(f"xg{k}x", f"g{k}", "vcfx", x, "vdda", 'p', P['wcg'], P['lcg']))
     L += boost_gate(f"g{k}", f"g{k}x", 'p')
     L += boost_gate(f"q{k}", f"q{k}x", 'n')
     L.append("")
@@ -136,6 +157,17 @@ lines, _ = stack("bn", "vcn", "vcp", "vdda", "vdda", P['kcp'], 'p', P['wcp'], 20
 L += lines
 lines, _ = stack("cn", "vcn", "vcn", "vss", "vss", P['kcn'], 'n', P['wcn'], 20)
 L += lines
+L.append("")
+L.append("* vcf, for the fold common gates and copy cascodes")
+L.append("* One diode drop below vdda, less the common gate's own, sets x1 and x4. The")
+L.append("* difference grows when hot, where the fold current and VF (3.45 V at ss, 3.0 V)")
+L.append("* are largest.")
+L.append(mos("xcf", "vcf", "vcf", "vdda", "vdda", 'p', P['wcf'], P['lcf']))
+lines, _ = stack("bf", "vcf", "ibias", "vss", "vss", P['kbf'], 'n', 1, 20)
+L += lines
+L.append("* The boost sinks double the current at g1 and g4, so a second common gate joins")
+L.append("* while boosted. x1 and x4 then stay where they are, as the fold copies do.")
+L += boost_gate("vcf", "vcfx", 'p')
 L.append("")
 L.append("* vcp")
 lines, _ = stack("bq", "vcp", "ibias", "vss", "vss", P['kbq'], 'n', 1, 20)
@@ -162,5 +194,6 @@ L.append(mos("xoff2", "vcn", "pd", "vss", "vss", 'n', 1, 0.5))
 L.append(mos("xoff3", "g1", "pdb", "vdda", "vdda", 'p', 1, 0.5))
 L.append(mos("xoff5", "g4", "pdb", "vdda", "vdda", 'p', 1, 0.5))
 L.append(mos("xoff4", "vcp", "pdb", "vdda", "vdda", 'p', 1, 0.5))
+L.append(mos("xoff6", "vcf", "pdb", "vdda", "vdda", 'p', 1, 0.5))
 L.append(".ends")
-Path(__file__).with_suffix(".spice").write_text("\n".join(L) + "\n")
+OUT.write_text("\n".join(L) + "\n")

@@ -4,7 +4,8 @@
 
 * square-law stacks, equal to the VF generator's diodes
 * m1 and m4 each sit in an isolated p-well tied to the stack source
-* boost shorts the lower half of every stack
+* boost shorts the lower half of every stack, through a transmission gate
+* on the vf stacks, whose switch sources follow the signal
 xm1_8 x1 vf m1_7 n1 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xm1_7 m1_7 vf m1_6 n1 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xm1_6 m1_6 vf m1_5 n1 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
@@ -14,6 +15,7 @@ xm1_3 m1_3 vf m1_2 n1 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 
 xm1_2 m1_2 vf m1_1 n1 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xm1_1 m1_1 vf n1 n1 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xsm1 m1_4 boost n1 n1 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsm1p m1_4 boostb n1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xm4_8 x4 vf m4_7 n2 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xm4_7 m4_7 vf m4_6 n2 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
@@ -24,6 +26,7 @@ xm4_3 m4_3 vf m4_2 n2 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 
 xm4_2 m4_2 vf m4_1 n2 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xm4_1 m4_1 vf n2 n2 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xsm4 m4_4 boost n2 n2 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsm4p m4_4 boostb n2 vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 xm3_8 d3 n1 m3_7 vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xm3_7 m3_7 n1 m3_6 vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
@@ -56,6 +59,8 @@ xbal2 boost n2 boost vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=8 ad=0.464 as=0.46
 * Boost doubles every mirror and fold with a parallel leg whose gate is switched,
 * so the mirror nodes keep their voltage. A mirror node that had to move would
 * leave its copies lagging and put about 0.14 pC on each terminal as boost ends.
+* Each leg has its own cascode. A shared one would carry twice the current while
+* boosted and take the headroom of the copies into a terminal near 2.05 V.
 * i3 into n2 and out of n1
 xp3d_2 s3d d3 p3d_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xp3d_1 p3d_1 d3 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -66,12 +71,15 @@ xp3ac n2 vcp s3a vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=2
 xp3b_2 s3b d3 p3b_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xp3b_1 p3b_1 d3 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xp3bc h3 vcp s3b vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xp3dx_2 s3d d3x p3dx_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp3dx_2 s3dx d3x p3dx_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xp3dx_1 p3dx_1 d3x vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xp3ax_2 s3a d3x p3ax_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp3dcx d3 vcp s3dx vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xp3ax_2 s3ax d3x p3ax_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xp3ax_1 p3ax_1 d3x vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xp3bx_2 s3b d3x p3bx_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp3acx n2 vcp s3ax vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xp3bx_2 s3bx d3x p3bx_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xp3bx_1 p3bx_1 d3x vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp3bcx h3 vcp s3bx vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xwd3x d3 boostb d3x vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xzd3x d3x park_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn3dc h3 vcn t3d vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -82,10 +90,12 @@ xn3oc n1 vcn t3o vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 ad=1.74 as=1.74 pd=12.
 xn3o_3 t3o h3 n3o_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn3o_2 n3o_2 h3 n3o_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn3o_1 n3o_1 h3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn3dx_3 t3d h3x n3dx_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn3dcx h3 vcn t3dx vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xn3dx_3 t3dx h3x n3dx_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn3dx_2 n3dx_2 h3x n3dx_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn3dx_1 n3dx_1 h3x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn3ox_3 t3o h3x n3ox_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn3ocx n1 vcn t3ox vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xn3ox_3 t3ox h3x n3ox_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn3ox_2 n3ox_2 h3x n3ox_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn3ox_1 n3ox_1 h3x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwh3x h3 boost h3x vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -101,12 +111,15 @@ xp2ac n1 vcp s2a vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=2
 xp2b_2 s2b d2 p2b_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xp2b_1 p2b_1 d2 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xp2bc h2 vcp s2b vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xp2dx_2 s2d d2x p2dx_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp2dx_2 s2dx d2x p2dx_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xp2dx_1 p2dx_1 d2x vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xp2ax_2 s2a d2x p2ax_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp2dcx d2 vcp s2dx vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xp2ax_2 s2ax d2x p2ax_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xp2ax_1 p2ax_1 d2x vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xp2bx_2 s2b d2x p2bx_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp2acx n1 vcp s2ax vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xp2bx_2 s2bx d2x p2bx_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xp2bx_1 p2bx_1 d2x vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp2bcx h2 vcp s2bx vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xwd2x d2 boostb d2x vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xzd2x d2x park_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn2dc h2 vcn t2d vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -117,31 +130,42 @@ xn2oc n2 vcn t2o vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 ad=1.74 as=1.74 pd=12.
 xn2o_3 t2o h2 n2o_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn2o_2 n2o_2 h2 n2o_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn2o_1 n2o_1 h2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2dx_3 t2d h2x n2dx_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2dcx h2 vcn t2dx vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xn2dx_3 t2dx h2x n2dx_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn2dx_2 n2dx_2 h2x n2dx_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn2dx_1 n2dx_1 h2x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2ox_3 t2o h2x n2ox_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2ocx n2 vcn t2ox vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xn2ox_3 t2ox h2x n2ox_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn2ox_2 n2ox_2 h2x n2ox_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn2ox_1 n2ox_1 h2x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwh2x h2 boost h2x vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xzh2x h2x park_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* The common gate holds x about 0.6 V below vdda, above VF - VT, and its drain g
+* The common gate holds x 0.25 to 0.3 V below vdda, above VF - VT, and its drain g
 * drives the folded source until that carries i1 plus the small sink at g.
+* The copy cascode carries i1 as well as the sink current, so it is twelve times
+* as wide as the common gate. y then sits at or just below x over the swing and
+* the copy stays saturated at 1.2 uA (ss, 105 C, boosted, terminals at 1.25 V).
 * A copy, less a second equal sink, leaves the far terminal through an nmos
 * mirror. The loop has one high-impedance node (g), so it needs no compensation.
 * i1 out of n2
-xf1_2 x1 g1 f1_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xf1_1 f1_1 g1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xg1 g1 vcp x1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xe1_4 g1 ibias e1_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xf1 x1 g1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xg1 g1 vcf x1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xe1_8 g1 ibias e1_7 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe1_7 e1_7 ibias e1_6 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe1_6 e1_6 ibias e1_5 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe1_5 e1_5 ibias e1_4 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe1_4 e1_4 ibias e1_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xe1_3 e1_3 ibias e1_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xe1_2 e1_2 ibias e1_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xe1_1 e1_1 ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xf1c_2 y1 g1 f1c_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xf1c_1 f1c_1 g1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xf1cc q1 vcp y1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xe1q_4 q1 ibias e1q_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xf1c y1 g1 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xf1cc q1 vcf y1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xe1q_8 q1 ibias e1q_7 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe1q_7 e1q_7 ibias e1q_6 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe1q_6 e1q_6 ibias e1q_5 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe1q_5 e1q_5 ibias e1q_4 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe1q_4 e1q_4 ibias e1q_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xe1q_3 e1q_3 ibias e1q_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xe1q_2 e1q_2 ibias e1q_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xe1q_1 e1q_1 ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -154,41 +178,57 @@ xq1o_3 r1o q1 q1o_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd
 xq1o_2 q1o_2 q1 q1o_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xq1o_1 q1o_1 q1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * boost legs of i1
-xf1x_2 x1 g1x f1x_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xf1x_1 f1x_1 g1x vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xf1cx_2 y1 g1x f1cx_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xf1cx_1 f1cx_1 g1x vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xe1x_4 g1 ibiasx e1x_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xf1x x1 g1x vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xf1cx y1x g1x vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xf1ccx q1 vcf y1x vdda sky130_fd_pr__pfet_g5v0d10v5 w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xe1x_8 g1 ibiasx e1x_7 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe1x_7 e1x_7 ibiasx e1x_6 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe1x_6 e1x_6 ibiasx e1x_5 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe1x_5 e1x_5 ibiasx e1x_4 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe1x_4 e1x_4 ibiasx e1x_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xe1x_3 e1x_3 ibiasx e1x_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xe1x_2 e1x_2 ibiasx e1x_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xe1x_1 e1x_1 ibiasx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xe1qx_4 q1 ibiasx e1qx_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe1qx_8 q1 ibiasx e1qx_7 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe1qx_7 e1qx_7 ibiasx e1qx_6 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe1qx_6 e1qx_6 ibiasx e1qx_5 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe1qx_5 e1qx_5 ibiasx e1qx_4 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe1qx_4 e1qx_4 ibiasx e1qx_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xe1qx_3 e1qx_3 ibiasx e1qx_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xe1qx_2 e1qx_2 ibiasx e1qx_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xe1qx_1 e1qx_1 ibiasx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xq1dx_3 r1d q1x q1dx_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xq1dcx q1 vcn r1dx vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xq1dx_3 r1dx q1x q1dx_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xq1dx_2 q1dx_2 q1x q1dx_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xq1dx_1 q1dx_1 q1x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xq1ox_3 r1o q1x q1ox_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xq1ocx n2 vcn r1ox vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xq1ox_3 r1ox q1x q1ox_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xq1ox_2 q1ox_2 q1x q1ox_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xq1ox_1 q1ox_1 q1x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg1x g1 vcfx x1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xwg1x g1 boostb g1x vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xzg1x g1x park_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwq1x q1 boost q1x vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xzq1x q1x park_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * i4 out of n1
-xf4_2 x4 g4 f4_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xf4_1 f4_1 g4 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xg4 g4 vcp x4 vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xe4_4 g4 ibias e4_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xf4 x4 g4 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xg4 g4 vcf x4 vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xe4_8 g4 ibias e4_7 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe4_7 e4_7 ibias e4_6 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe4_6 e4_6 ibias e4_5 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe4_5 e4_5 ibias e4_4 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe4_4 e4_4 ibias e4_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xe4_3 e4_3 ibias e4_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xe4_2 e4_2 ibias e4_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xe4_1 e4_1 ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xf4c_2 y4 g4 f4c_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xf4c_1 f4c_1 g4 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xf4cc q4 vcp y4 vdda sky130_fd_pr__pfet_g5v0d10v5 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xe4q_4 q4 ibias e4q_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xf4c y4 g4 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xf4cc q4 vcf y4 vdda sky130_fd_pr__pfet_g5v0d10v5 w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xe4q_8 q4 ibias e4q_7 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe4q_7 e4q_7 ibias e4q_6 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe4q_6 e4q_6 ibias e4q_5 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe4q_5 e4q_5 ibias e4q_4 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe4q_4 e4q_4 ibias e4q_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xe4q_3 e4q_3 ibias e4q_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xe4q_2 e4q_2 ibias e4q_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xe4q_1 e4q_1 ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -201,24 +241,34 @@ xq4o_3 r4o q4 q4o_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd
 xq4o_2 q4o_2 q4 q4o_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xq4o_1 q4o_1 q4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * boost legs of i4
-xf4x_2 x4 g4x f4x_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xf4x_1 f4x_1 g4x vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xf4cx_2 y4 g4x f4cx_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xf4cx_1 f4cx_1 g4x vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xe4x_4 g4 ibiasx e4x_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xf4x x4 g4x vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xf4cx y4x g4x vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xf4ccx q4 vcf y4x vdda sky130_fd_pr__pfet_g5v0d10v5 w=48 l=6 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xe4x_8 g4 ibiasx e4x_7 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe4x_7 e4x_7 ibiasx e4x_6 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe4x_6 e4x_6 ibiasx e4x_5 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe4x_5 e4x_5 ibiasx e4x_4 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe4x_4 e4x_4 ibiasx e4x_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xe4x_3 e4x_3 ibiasx e4x_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xe4x_2 e4x_2 ibiasx e4x_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xe4x_1 e4x_1 ibiasx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xe4qx_4 q4 ibiasx e4qx_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe4qx_8 q4 ibiasx e4qx_7 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe4qx_7 e4qx_7 ibiasx e4qx_6 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe4qx_6 e4qx_6 ibiasx e4qx_5 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe4qx_5 e4qx_5 ibiasx e4qx_4 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xe4qx_4 e4qx_4 ibiasx e4qx_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xe4qx_3 e4qx_3 ibiasx e4qx_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xe4qx_2 e4qx_2 ibiasx e4qx_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xe4qx_1 e4qx_1 ibiasx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xq4dx_3 r4d q4x q4dx_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xq4dcx q4 vcn r4dx vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xq4dx_3 r4dx q4x q4dx_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xq4dx_2 q4dx_2 q4x q4dx_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xq4dx_1 q4dx_1 q4x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xq4ox_3 r4o q4x q4ox_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xq4ocx n1 vcn r4ox vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xq4ox_3 r4ox q4x q4ox_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xq4ox_2 q4ox_2 q4x q4ox_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xq4ox_1 q4ox_1 q4x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xg4x g4 vcfx x4 vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xwg4x g4 boostb g4x vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xzg4x g4x park_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwq4x q4 boost q4x vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -253,6 +303,19 @@ xcn_3 cn_3 vcn cn_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd
 xcn_2 cn_2 vcn cn_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcn_1 cn_1 vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* vcf, for the fold common gates and copy cascodes
+* One diode drop below vdda, less the common gate's own, sets x1 and x4. The
+* difference grows when hot, where the fold current and VF (3.45 V at ss, 3.0 V)
+* are largest.
+xcf vcf vcf vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbf_3 vcf ibias bf_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbf_2 bf_2 ibias bf_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbf_1 bf_1 ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The boost sinks double the current at g1 and g4, so a second common gate joins
+* while boosted. x1 and x4 then stay where they are, as the fold copies do.
+xwvcfx vcf boostb vcfx vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xzvcfx vcfx park_p vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * vcp
 xbq_3 vcp ibias bq_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbq_2 bq_2 ibias bq_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -280,4 +343,5 @@ xoff2 vcn pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 xoff3 g1 pdb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff5 g4 pdb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff4 vcp pdb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff6 vcf pdb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

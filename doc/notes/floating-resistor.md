@@ -16,73 +16,99 @@ The six returned currents take these paths:
 | I1 out of n2 | regulated fold on m1 (below), NMOS copy xq1o out of n2 |
 | I4 out of n1 | the same on m4 |
 
-A `vf` device drain must stay above VF - VT (about 2.1 V at tt), which a PMOS diode at vdda - 1.4 V cannot give. The drain of m1 (node x1) is therefore fed by a PMOS source (xf1) whose gate g1 is driven by a common-gate PMOS (xg1, gate vcp) and a small sink (xe1, 0.11 uA). The common gate holds x1 about 0.6 V below vdda, and the loop sets xf1 to I1 plus the small sink. A copy (xf1c, cascoded like xf1) less a second equal sink (xe1q) feeds an NMOS diode, whose cascoded copy draws I1 from n2. The loop has only one high-impedance node (g1), so it needs no compensation. A 0.8 V step across the terminals in a scratch transient settles without ringing on g1 at every corner.
+A `vf` device drain must stay above VF - VT, which a PMOS diode at vdda - 1.4 V cannot give. The drain of m1 (node x1) is therefore fed by a PMOS source (xf1, 20/20) whose gate g1 is driven by a common-gate PMOS (xg1, 4/6, gate vcf) and a small sink (xe1, 8 x 1/20, an eighth of ibias, 54 nA at tt). The common gate holds x1 at vcf plus its own gate-source voltage, and the loop sets xf1 to I1 plus the small sink. A copy (xf1c) under a cascode at vcf (xf1cc), less a second equal sink (xe1q), feeds an NMOS diode, whose cascoded copy draws I1 from n2. The loop has only one high-impedance node (g1), so it needs no compensation. A 0.8 V step across the terminals in a scratch transient settled without ringing on g1 at every corner (first circuit, not repeated after the changes below).
 
-We chose this over a fixed folded source with a matched sink at the far terminal, which was the first cut. That version needs a source larger than the largest I1 (0.5 uA against 0.3 uA), so the source, the sink and their reference each carry the full fold current with 2 to 4 uS of gm, and their mismatch is the offset. The regulated fold carries only I1 plus 0.11 uA, and its offset is the mismatch of two equal NMOS sinks. In the same decks it gave 16% less output noise at tt, 0.77 uA less supply current and a half to a tenth of the offset.
+The fold is sized for the case that the pumped VF rail is for: ss, 105 C, 3.0 V with the passives high, where VF reaches 3.45 V. There the `vf` drains need about 2.6 V at the top of the swing, while I1 is four times its typical value (0.3 uA at rest, 0.56 uA at 1.25 V, per leg in BOOST as well). So x1 sits 0.3 V below vdda, and the fold source must carry 0.62 uA in that 0.3 V. vcf comes from one PMOS diode of 1/20 (xcf) on 3 x 1/20 of ibias (0.17 uA), and x1 = vcf + VSG(xg1). The difference of the two gate-source voltages is 0.25 V at tt and 0.31 V at ss, 105 C, so it grows when hot, where the currents grow too. The fold source is a single 20/20, whose Vdsat at 0.62 uA and 105 C is 0.21 V. In that range it runs in weak to moderate inversion, so its gm hardly depends on its width: at ff_hot the fold contributes the same noise with 10/20, 16/20 or 24/20 (scratch copies of the noise bench, below).
 
-Every mirror and source is a series stack of 20 um devices, sized for low gm and flicker. The cascodes (12/6 PMOS, 6/6 NMOS) are large because their threshold mismatch sets THD, as described below. vcp comes from a 3-device PMOS diode stack fed from ibias, and vcn from a 16-device NMOS stack fed by a copy of vcp, so there is no bias loop with a zero-current state.
+The copy cascode carries I1 plus the sink, against the sink alone in the common gate. It is therefore twelve times as wide (48/6 against 4/6), so y1 stays at or just below x1 over the swing and the copy keeps its saturation margin. With a copy cascode three times as wide as the common gate, y1 rose 0.1 V above x1 at ss, 105 C with the terminals at 1.25 V and boosted, the copy went into triode and the boosted zero current reached 32 nA.
 
-BOOST bypasses the lower four devices of every stack (the switches of the `vf` stacks sit in their well). Every mirror device, fold source and fold sink then gets a parallel boost leg of the same size, under the same cascode, so each device carries the same current in both states and no mirror node moves when boost ends. A boost leg is off in normal mode because its gate is parked at its rail, not because its drain is cut. A cut drain would change the leg's gate charge and move the mirror node after all. Each group of legs has a pass switch to its mirror node and a parking switch to the rail. The pass switch takes its gate from boost (NMOS groups) or boostb (PMOS groups), and the parking switch takes its gate from the same line through a local inverter (park_n, park_p), so the two never conduct together. A pair of gate capacitors (xbal1, xbal2, 1.6/8) on the terminals, with their channel on boost, takes up the charge that the bypassed half of m2 and m3 gives back to its gate terminal as boost ends. The bypass switches and the pass switches are off in normal mode. The parking switches are on, but they only hold the gates of devices without current. With pd high, ibias and vcn are pulled to vss, and g1, g4 and vcp to vdda. Every branch from vdda passes a PMOS gated by one of those, so the block is cut even with n1 and n2 clamped at vcm.
+We chose this over a fixed folded source with a matched sink at the far terminal, which was the first cut. That version needs a source larger than the largest I1 (0.5 uA against 0.3 uA), so the source, the sink and their reference each carry the full fold current with 2 to 4 uS of gm, and their mismatch is the offset. The regulated fold carries only I1 plus the small sink, and its offset is the mismatch of two equal NMOS sinks. In the same decks it gave 16% less output noise at tt, 0.77 uA less supply current and a half to a tenth of the offset.
+
+Every mirror and source is a series stack of 20 um devices, sized for low gm and flicker. The cascodes of the mirrors (12/6 PMOS, 6/6 NMOS) are large because their threshold mismatch sets THD, as described below. vcp comes from a 3-device PMOS diode stack fed from ibias, and vcn from a 16-device NMOS stack fed by a copy of vcp, so there is no bias loop with a zero-current state.
+
+BOOST bypasses the lower four devices of every stack. The switches of the `vf` stacks have their sources at the signal, so they are transmission gates: an NMOS on boost in the stack's p-well and a PMOS of the same size on boostb in an n-well at vdda. The NMOS alone had 0.95 V of gate drive at 2.05 V and 3.0 V, about VT at ss_cold. Every mirror device, fold source, fold sink and fold common gate then gets a parallel boost leg of the same size, so each device carries the same current in both states and no mirror node moves when boost ends. Each leg has its own cascode. With one cascode shared by a device and its leg, the cascode carried twice the current while boosted, and its larger gate-source voltage took the headroom of the PMOS copies into a terminal near 2.05 V. The second common gate (xg1x, gate vcfx) is there for the same reason. The boost sinks double the current at g1, and a single common gate lifted x1 by 38 mV while boosted, which changed the Vds of the fold sources against their copies and left 0.7 nA at tt and 2 nA at ss, 105 C when boost ended.
+
+A boost leg is off in normal mode because its gate is parked at its rail, not because its drain is cut. A cut drain would change the leg's gate charge and move the mirror node after all. Each group of legs has a pass switch to its mirror node and a parking switch to the rail. The pass switch takes its gate from boost (NMOS groups) or boostb (PMOS groups), and the parking switch takes its gate from the same line through a local inverter (park_n, park_p), so the two never conduct together as boost ends. A pair of gate capacitors (xbal1, xbal2, 1.6/8) on the terminals, with their channel on boost, takes up the charge that the bypassed half of m2 and m3 gives back to its gate terminal as boost ends. The bypass switches and the pass switches are off in normal mode. The parking switches are on, but they only hold the gates of devices without current. With pd high, ibias and vcn are pulled to vss, and g1, g4, vcp and vcf to vdda. Every branch from vdda passes a PMOS gated by one of those or by a parked leg gate, so the block is cut even with n1 and n2 clamped at vcm.
 
 ## Operating point
 
-From an operating point at tt, 3.3 V, 27 C, with n1 = n2 = 1.65 V and VF = 2.884 V (the VF of the fres_dc testbench at tt), with the ss_cold value (3.0 V, -40 C) where it is tighter.
+From scratch operating points with n1 = n2 = 1.65 V, at tt, 3.3 V, 27 C with VF = 2.884 V (the VF of the fres_dc testbench at tt), and at ss, 105 C, 3.0 V with VF = 3.452 V (the same testbench there). The margin is Vds - Vdsat of the device, or of the top device of a stack.
 
-| Device | Current | Region | Margin |
-|---|---|---|---|
-| m1, m4 (vf stacks) | 70 nA | saturation | x1 = 2.72 V against VF - VT = 2.07 V, 0.65 V (0.57 V at ss_cold) |
-| m3, m2 (vss stacks) | 282 nA | saturation | d3 = 1.80 V against V1 - VT = 0.84 V (0.26 V at 2.05 V, ss_cold) |
-| xp3d, xp3a, xp3b (2 x 3/20) | 282 nA | saturation | VSD 0.54 V, Vdsat 0.29 V |
-| xp3ac (cascode into n2) | 282 nA | saturation | 1.02 V (0.44 V at 2.05 V, ss_cold) |
-| xn3d, xn3o (3 x 1/20) | 282 nA | saturation | VDS 0.82 V, overdrive 0.67 V (0.66 V and 0.59 V at ss_cold) |
-| xf1, xf1c (2 x 6/20) | 180 nA | saturation | VSD 0.58 V, Vdsat 0.17 V |
-| xg1 (common gate) | 110 nA | saturation | 0.64 V |
-| xe1, xe1q (4 x 1/20) | 110 nA | saturation | over 0.9 V |
-| xq1d, xq1o (3 x 1/20) | 70 nA | saturation | VDS 0.88 V, overdrive 0.33 V |
-| xbd (ibias diode, 4 x 4/20) | 500 nA | saturation | ibias line at 1.285 V (1.31 V at ss_cold) |
+| Device | Size | Current tt | Margin tt | Current ss, 105 C | Margin ss, 105 C |
+|---|---|---|---|---|---|
+| m1, m4 (vf stacks, top device) | 8 x 1.6/20 | 73 nA | 1.04 V | 303 nA | 0.20 V (0.10 V at 2.05 V) |
+| m3, m2 (vss stacks, top device) | 8 x 1.6/20 | 282 nA | 1.15 V | 224 nA | 0.86 V |
+| xp3d, xp3a, xp3b | 2 x 3/20 | 282 nA | 0.09 V | 224 nA | 0.18 V |
+| xp3ac (cascode into n2) | 12/6 | 282 nA | 1.05 V | 224 nA | 0.63 V |
+| xn3d, xn3o | 3 x 1/20 | 282 nA | 0.31 V | 224 nA | 0.45 V |
+| xf1 (fold source) | 20/20 | 127 nA | 0.17 V | 355 nA | 0.15 V |
+| xf1c (fold copy) | 20/20 | 127 nA | 0.23 V | 355 nA | 0.16 V |
+| xg1 (common gate) | 4/6 | 54 nA | 0.74 V | 52 nA | 0.68 V |
+| xf1cc (copy cascode) | 48/6 | 127 nA | 1.79 V | 355 nA | 1.02 V |
+| xe1, xe1q (fold sinks) | 8 x 1/20 | 54 nA | 1.84 V | 52 nA | 1.46 V |
+| xq1d, xq1o (I1 copy) | 3 x 1/20 | 74 nA | 0.60 V | 303 nA | 0.34 V |
+| xbd (ibias diode) | 4 x 4/20 | 500 nA | 0.89 V | 500 nA | 0.82 V |
+
+x1 sits at 3.04 V at tt and 2.69 V at ss, 105 C. At ss, 105 C with the terminals at 1.25 V and boosted, the fold source and its copy keep 0.05 V, the tightest point of the fold.
 
 ## DC results
 
-From the fres_dc testbench through signoff (`signoff sim signoff/kakri.toml fres_dc` at each corner on commit de41fd4, the same figures as the rows of its sign-off run). Both terminals are driven about the common mode (V1 = CM + Vd/2, V2 = CM - Vd/2, Vd from -0.4 to +0.4 V), so every point stays inside the 1.25 to 2.05 V signal range. VF comes from a stack pair fed with 0.160 uA, which gives 1 MOhm at tt and tracks β and VT at the other corners.
+From the fres_dc testbench through signoff (`signoff sim signoff/kakri.toml fres_dc --corner C`, and `--corner ss_cold --at temp=105` for the hot case), on the netlist of this note. Both terminals are driven about the common mode (V1 = CM + Vd/2, V2 = CM - Vd/2, Vd from -0.4 to +0.4 V at CM 1.45, 1.65 and 1.85 V), so every point stays inside the 1.25 to 2.05 V signal range. The sweeps run normal on a 10 mV grid and boosted on a 50 mV grid. VF comes from a stack pair fed with 0.160 uA, which gives 1 MOhm at tt and tracks β and VT. Above 27 C that current rises linearly to 0.262 uA at 105 C, which gives VF = 3.45 V at ss, 105 C, the trimmed part's VF there with the passives high. At ff_hot the same current gives 3.30 V, more than the trimmed part's 2.82 V, so the ff_hot column is a stress case.
 
-| Figure | tt | ss_cold | ff_hot |
+| Figure | tt | ss_cold | ff_hot | ss, 105 C, 3.0 V |
+|---|---|---|---|---|
+| fres_vf_v (V) | 2.884 | 2.892 | 3.299 | 3.452 |
+| fres_r_mohm | 0.998 | 0.822 | 0.935 | 0.967 |
+| fres_offset_na | 0.58 | 0.60 | 0.12 | 0.43 |
+| fres_nonlinearity_pct | 0.15 | 0.48 | 0.06 | 0.09 |
+| fres_vf_margin_mv | 860 | 650 | 775 | 102 |
+| fres_boost_ratio (terminals at 1.65 V) | 2.019 | 2.016 | 2.011 | 2.003 |
+| fres_boost_ratio_low, over 1.25, 1.65, 2.05 V | 1.996 | 1.848 | 2.010 | 1.997 |
+| fres_boost_offset_na | 1.15 | 1.19 | 0.74 | 0.94 |
+| fres_boost_step_na | 0.0006 | 0.002 | 0.25 | 0.04 |
+| fres_supply_ua | 2.65 | 2.70 | 3.34 | 3.20 |
+
+fres_vf_margin_mv is the least Vds - Vdsat of xm1_8 and xm4_8 over all sweeps, normal and boosted. fres_boost_step_na is the zero-volt current that the end of boost leaves at a terminal. Boosted, R halves, so the same offset voltage needs twice the current. The step is therefore the normal zero current less half the boosted one, worst of the three common modes, and it vanishes when every leg matches its device.
+
+The nonlinearity at ss_cold comes from the 1.85 V common mode, where the `vf` devices run near threshold at the top of the range (VF - 2.05 V - VT is close to zero). At ss_cold the boost ratio falls to 1.85 with both terminals at 2.05 V (R 772 kOhm normal, 418 kOhm boosted), against 2.02 at 1.25 V. There I3 and I2 reach 0.74 uA, 2.6 times their rest value, and the PMOS mirror stacks have only 0.36 V across them (s3a = 2.64 V with vcp at 1.24 V). The stacks run in triode in both states, and while boosted the PMOS pass switch of d3x, whose source sits at d3 = 1.0 V, is barely on, so the leg carries 0.66 uA against 0.82 uA in its device. With one shared cascode the ratio there was 1.55. Lowering vcp by 0.11 V (a fourth device in the vcp stack) was not enough to bring the stacks back into saturation and was not kept.
+
+The boost legs leak a little at 105 C, which leaves 0.25 nA of step at ff_hot. The disabled current of one resistor was 0.05 nA from vdda at ff_hot in the first circuit (scratch operating point with pd high, vf and ibias at zero, terminals at 1.65 V), and it has not been measured again with vcf and the transmission gates.
+
+### Mismatch of the boost legs
+
+In a scratch copy of the zero-volt operating points at tt (VF = 2.884 V, kit mismatch on, seeds 1 to 8, terminals together at 1.45, 1.65 and 1.85 V), the worst step over the eight seeds and both terminals was 7.3 nA, and the worst normal zero current 8.5 nA. The first circuit gave 7.6 nA and 10.8 nA in the same deck, so the per-leg cascodes and the second common gate remove the systematic part but not the spread. A 1 mV gate offset on one group at a time (same deck, no mismatch) gives the step sensitivity of each group, and dividing by the square root of its area ranks them.
+
+| Group | Size | Step per mV | Step per mV over the square root of area |
 |---|---|---|---|
-| fres_vf_v (V) | 2.884 | 2.892 | 2.870 |
-| fres_r_mohm | 0.998 | 0.823 | 1.200 |
-| fres_offset_na | 0.21 | 0.26 | 0.47 |
-| fres_nonlinearity_pct | 0.15 | 0.49 | 0.04 |
-| fres_boost_ratio | 2.019 | 2.015 | 2.021 |
-| fres_supply_ua | 2.72 | 2.77 | 2.70 |
+| PMOS mirrors of I3 and I2 (xp3d, xp3a, xp3b, and legs) | 2 x 3/20 | 0.53 nA | 0.048 |
+| NMOS mirrors (xn3d, xn3o, and legs) | 3 x 1/20 | 0.42 nA | 0.054 |
+| fold source and copy (xf1, xf1c, and legs) | 20/20 | 1.01 nA | 0.050 |
+| I1 copy (xq1d, xq1o, and legs) | 3 x 1/20 | 0.21 nA | 0.027 |
+| fold sinks (xe1, xe1q, and legs) | 8 x 1/20 | 0.11 nA | 0.009 |
+| cascodes, second common gate | | under 0.006 nA | |
 
-The nonlinearity at ss_cold comes from the 1.85 V common mode, where the `vf` devices run near threshold at the top of the range (VF - 2.05 V - VT is close to zero). Boosted, each mirror device keeps its normal current, so the copies into the terminals keep their headroom. In a scratch operating point at ss_cold (VF = 2.892 V) the boosted resistance between 1.65 and 1.90 V is 1.8% above that between 1.40 and 1.65 V, against 8% with the single-leg mirrors of the first cut. Normal mode gives 1.2% in the same deck.
-
-The boost legs leak a little at 105 C, which raised the offset at ff_hot from 0.28 nA (before the boost legs) to 0.47 nA. The disabled current of one resistor is 0.05 nA from vdda at ff_hot (scratch operating point with pd high, vf and ibias at zero, terminals at 1.65 V).
-
-In a scratch transient of the MFB with three kakri_fres and an ideal amplifier at tt (0.8 Vpp, 1 kHz, no mismatch), the output distortion is 0.15% (HD2 -56.8 dB, HD3 -76 dB), the same at 200 Hz. The first cut gave 0.11% (HD2 -60 dB) in the same deck, although the single-resistor sweeps of the two are equally linear. The cause of the difference is not yet known.
+Counting both legs of every group at each terminal, and taking one threshold-spread coefficient for both device types, the PMOS mirrors give about 43% of the step variance, the NMOS mirrors 27%, the fold 23% and the I1 copy 7%. Halving the spread needs four times the area in the first three groups at the same W/L, which we have not done: larger PMOS mirror stacks cost THD in the first circuit (below), and a 20/20 fold source four times larger would add about 29,000 um2 over the three resistors.
 
 ## Noise
 
-From a scratch .noise of the MFB with three kakri_fres, an ideal amplifier, ideal capacitors and VF from an ideal source, 20 Hz to 20 kHz at `out`. Ideal 1 MOhm resistors give 26.6 uVrms in the same deck. The three resistors give 109.9 uVrms at tt, 94.0 uVrms at ss_cold and 127.3 uVrms at ff_hot, against the 100 uVrms budget. R3 dominates (101 uVrms of the 110 at tt), because a current at node B reaches `out` through 3 MOhm.
+From scratch copies of the noise testbench deck (the whole circuit, `.noise` from `vin` to `out`, 20 Hz to 20 kHz) at the codes that its trim search chose (code 20 at tt, code 4 at ff_hot), with only kakri_fres changed. The previous netlist gives 114.9 uVrms at tt and 146.8 uVrms at ff_hot in the same decks, and this one 112.6 and 143.1 uVrms. The resistors give 94% of the noise power at ff_hot, and R3 alone 79%, because a current at node B reaches `out` through 3 MOhm.
 
-The contributions below are summed over the three resistors at tt. The share is of the output noise power.
+The contributions below are summed over the three resistors at ff_hot. The share is of the output noise power.
 
-| Device | Size | uVrms | Share | Thermal / flicker (uVrms) |
-|---|---|---|---|---|
-| xn2o, xn2d (I2 sink from n2, each) | 3 x 1/20 | 36.3 | 10.9% each | 28.3 / 22.8 |
-| xf1, xf1c (fold of I1, each) | 2 x 6/20 | 31.1 | 8.0% each | 30.4 / 6.4 |
-| xp3a, xp2b (PMOS copies, each) | 2 x 3/20 | 29.0 | 7.0% each | 27.4 / 9.7 |
-| xp3d, xp2d (PMOS diodes, each) | 2 x 3/20 | 24.5 | 5.0% each | 23.2 / 7.7 |
-| xe1, xe1q (fold sinks, each) | 4 x 1/20 | 22.7 | 4.3% each | 20.2 / 10.5 |
-| xq1o, xq1d (I1 copy, each) | 3 x 1/20 | 22.3 | 4.1% each | 19.8 / 10.3 |
-| m3, m2 (vss stacks, each) | 8 x 1.6/20 | 21.5 | 3.8% each | 20.1 / 7.6 |
-| xn3o, xn3d (each) | 3 x 1/20 | 14.5 | 1.7% each | 10.8 / 9.7 |
-| m4, m1 (vf stacks, each) | 8 x 1.6/20 | 14.4 | 1.7% each | 14.0 / 3.2 |
-| xf4, xf4c (each) | 2 x 6/20 | 11.9 | 1.2% each | 11.6 / 2.8 |
-| xp3b, xp2a (each) | 2 x 3/20 | 11.2 | 1.0% each | 10.4 / 4.1 |
-| xe4, xe4q, xq4o, xq4d (each) | | 8.8 | 0.6% each | |
-| cascodes, bias stacks, switches | | | under 0.1% in all | |
+| Device | Size | uVrms | Share |
+|---|---|---|---|
+| xf1, xf1c (fold of I1, each) | 20/20 | 46.3 | 10.5% each |
+| xn2o, xn2d (I2 sink from n2, each) | 3 x 1/20 | 44.0 | 9.5% each |
+| xp3a, xp2b (PMOS copies, each) | 2 x 3/20 | 36.6 | 6.6% each |
+| xp3d, xp2d (PMOS diodes, each) | 2 x 3/20 | 30.9 | 4.7% each |
+| xq1o, xq1d (I1 copy, each) | 3 x 1/20 | 26.9 | 3.6% each |
+| m3, m2 (vss stacks, each) | 8 x 1.6/20 | 25.8 | 3.3% each |
+| xe1, xe1q (fold sinks, each) | 8 x 1/20 | 20.7 | 2.1% each |
+| xf4, xf4c, m4, m1, xn3o, xn3d (each) | | 17 to 18 | 1.5% each |
+| xp2a, xp3b (each) | 2 x 3/20 | 14.1 | 1.0% each |
+| cascodes, bias stacks, switches | | | under 0.1% in all |
 
-Every terminal still carries about ten mirror and fold devices of 0.7 to 2 uS of gm each, against 1 uS for the resistor. The largest remaining group is the I2 copy into B through two mirrors (xp2b, xn2d, xn2o). Taking I2 out of n2 through m2 itself, diode-connected on its own terminal, with a replica stack for the copy into n1, would remove that group and one PMOS copy, but it needs a switch to cut m2 while disabled.
+The fold sinks carry half the current of the previous 4 x 1/20 (5.3% each at ff_hot before, 2.1% now), and that pays for the wider fold source. The largest remaining group is the I2 copy into B through two mirrors (xp2b, xn2d, xn2o). Taking I2 out of n2 through m2 itself, diode-connected on its own terminal, with a replica stack for the copy into n1, would remove that group and one PMOS copy, but it needs a switch to cut m2 while disabled.
 
 ## Design failures
 
@@ -107,3 +133,11 @@ The wake testbench (`--samples 0`) gave these figures before and after the fix. 
 At ss_cold the output is still 29 mV from its final level when boost ends, because the boosted response has not settled. A scratch MFB with ideal amplifier and VF held at 2.652 V (the VF of the whole circuit at ss_cold with code 23) is within 4.6 mV at the same instant. The slow boosted settling therefore most likely comes from VF, the bias or the op-amp during BOOST, and it has not been traced further. Joining the parked legs to their mirror nodes at the start of boost does move the nodes, and puts about -50 mV on `out` at tt (against -5 mV before), which settles during BOOST. In the ss_cold scratch MFB it leaves 3.3 mV more error at the end of BOOST than a start from the boosted state.
 
 **THD under mismatch set by the PMOS cascodes.** With code 20 the thd bench at tt with 8 mismatch samples gave 46.7 dB at worst, 53.3 dB on average and 61.1 dB at best (signoff sim of the thd bench with 8 samples at tt, before the change), against the specification's 46 dB. Mismatch in these models is a threshold shift per instance only, so the square-law terms stay cancelled as long as every returned copy keeps its gain. To find which copy loses it, we offset the gate of one device group at a time by 2 mV in a single kakri_fres with VF fixed at 2.8625 V (the thd bench's VF at tt), swept one terminal from 1.25 to 2.05 V and took the change of the quadratic term (scratch runs). Scaled by each group's threshold spread, the PMOS cascodes of the I3 and I2 diodes and of the copies that feed the NMOS sinks (xp3dc, xp3bc, xp2dc, xp2bc, 4/2 with 4.2 mV of spread) gave 6.4e-4 of HD2 each, against 2.3e-4 for the PMOS mirror stacks and under 4e-5 for everything else. A cascode threshold moves the mirror current almost as much as a mirror threshold does, which points to a low output resistance of the 2 x 3/20 mirror stacks with only 0.54 V across them. The PMOS cascodes are now 12/6 and the NMOS cascodes 6/6, the same W/L on nine times the area. The thd bench then gave 48.9 dB at worst, 54.2 dB on average and 60.0 dB at best (the same run after it). Going further to 20/10 and 10/10 gave no more (48.0 dB worst, 52.0 dB average, signoff run thd8_c20), so the cascodes are no longer the limit. Note that larger PMOS mirror stacks (4 x 6/20) did not help. With them the spread fell to 1.0 dB but all eight samples fell to 45.7 to 48.5 dB (the same run with those mirrors). We think the cause is the fourfold gate capacitance on d2 and d3, which makes the copies lag their devices, but no run has separated that yet.
+
+**Fold headroom with a pumped VF.** The first fold held x1 and x4 at vcp plus the common gate's VSG, 0.65 V below vdda (2.35 V at 3.0 V), under a 2 x 6/20 fold source. In a scratch operating point at ss, 105 C, 3.0 V with VF = 3.45 V the `vf` devices were in triode everywhere in the swing (Vds - Vdsat from -0.06 to -0.24 V), and the fold source needed 0.52 V of Vdsat at 0.62 uA. A separate bias vcf for the common gates and copy cascodes, one PMOS diode below vdda, and a 20/20 fold source fixed it (102 mV of margin in the fres_dc testbench there).
+
+**Copy above the fold node.** The copy cascode carries I1 plus the sink and the common gate the sink alone, so with equal widths (12/6 both, scratch operating point) y1 sat 0.1 V above x1 at ss, 105 C with the terminals at 1.25 V. With three times the width and the cascode still shared with the boost leg, the copy was in triode there while boosted, and the zero current at that crossing reached 5.6 nA normal and 32 nA boosted (fres_dc at `--corner ss_cold --at temp=105`). With the copy cascode at twelve times the common gate's width and a cascode of its own for the leg (next entry) it is 0.43 nA and 0.94 nA.
+
+**Shared cascodes while boosted.** With the boost legs under their device's cascode, each cascode carried twice the current while boosted. At ss_cold with both terminals at 2.05 V the boost ratio was 1.55 (fres_dc at ss_cold), and at ss, 105 C with both terminals at 1.25 V it was 1.86. Every leg now has its own cascode, and with that and the wider copy cascode the same runs give 1.85 and 2.00.
+
+**Common gate lifted while boosted.** The boost sinks of the fold doubled the current of the single common gate, so x1 rose by 38 mV while boosted. The fold sources then had less Vds than their copies in one state only, which left a systematic step of 0.7 nA at tt and 2 nA at ss, 105 C (fres_dc with the step as defined above). A second common gate switched in with the legs (xg1x, xg4x) holds x1 in place, and the step fell to 0.0006 nA and 0.04 nA.
