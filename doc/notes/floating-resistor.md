@@ -18,7 +18,7 @@ The six returned currents take these paths:
 
 A `vf` device drain must stay above VF - VT, which a PMOS diode at vdda - 1.4 V cannot give. The drain of m1 (node x1) is therefore fed by a PMOS source (xf1, 20/20) whose gate g1 is driven by a common-gate PMOS (xg1, 4/6, gate vcf) and a small sink (xe1, 8 x 1/20, an eighth of ibias, 54 nA at tt). The common gate holds x1 at vcf plus its own gate-source voltage, and the loop sets xf1 to I1 plus the small sink. A copy (xf1c) under a cascode at vcf (xf1cc), less a second equal sink (xe1q), feeds an NMOS diode, whose cascoded copy draws I1 from n2. The loop has only one high-impedance node (g1), so it needs no compensation. A 0.8 V step across the terminals in a scratch transient settled without ringing on g1 at every corner (first circuit, not repeated after the changes below).
 
-The fold is sized for the case that the pumped VF rail is for: ss, 105 C, 3.0 V with the passives high, where VF reaches 3.45 V. There the `vf` drains need about 2.6 V at the top of the swing, while I1 is four times its typical value (0.3 uA at rest, 0.56 uA at 1.25 V, per leg in BOOST as well). So x1 sits 0.3 V below vdda, and the fold source must carry 0.62 uA in that 0.3 V. vcf comes from one PMOS diode of 1/20 (xcf) on 3 x 1/20 of ibias (0.17 uA), and x1 = vcf + VSG(xg1). The difference of the two gate-source voltages is 0.25 V at tt and 0.31 V at ss, 105 C, so it grows when hot, where the currents grow too. The fold source is a single 20/20, whose Vdsat at 0.62 uA and 105 C is 0.21 V. In that range it runs in weak to moderate inversion, so its gm hardly depends on its width: at ff_hot the fold contributes the same noise with 10/20, 16/20 or 24/20 (scratch copies of the noise bench, below).
+The fold is sized for the case that the pumped VF rail is for: ss, 105 C, 3.0 V with the passives high, where VF reaches 3.45 V. There the `vf` drains need about 2.6 V at the top of the swing, while I1 is four times its typical value (0.3 uA at rest, 0.56 uA at 1.25 V, per leg in BOOST as well). So x1 sits 0.3 V below vdda, and the fold source must carry 0.62 uA in that 0.3 V. vcf comes from one PMOS diode of 1/20 (xcf) on 3 x 1/20 of ibias (0.17 uA), and x1 = vcf + VSG(xg1). The difference of the two gate-source voltages is 0.26 V at tt and 0.31 V at ss, 105 C, so it grows when hot, where the currents grow too. The fold source is a single 20/20, whose Vdsat at 0.62 uA and 105 C is 0.21 V. In that range it runs in weak to moderate inversion, so its gm hardly depends on its width: at ff_hot the fold contributes the same noise with 10/20, 16/20 or 24/20 (scratch copies of the noise bench, below).
 
 The copy cascode carries I1 plus the sink, against the sink alone in the common gate. It is therefore twelve times as wide (48/6 against 4/6), so y1 stays at or just below x1 over the swing and the copy keeps its saturation margin. With a copy cascode three times as wide as the common gate, y1 rose 0.1 V above x1 at ss, 105 C with the terminals at 1.25 V and boosted, the copy went into triode and the boosted zero current reached 32 nA.
 
@@ -49,7 +49,7 @@ From scratch operating points with n1 = n2 = 1.65 V, at tt, 3.3 V, 27 C with VF 
 | xq1d, xq1o (I1 copy) | 3 x 1/20 | 74 nA | 0.60 V | 303 nA | 0.34 V |
 | xbd (ibias diode) | 4 x 4/20 | 500 nA | 0.89 V | 500 nA | 0.82 V |
 
-x1 sits at 3.04 V at tt and 2.69 V at ss, 105 C. At ss, 105 C with the terminals at 1.25 V and boosted, the fold source and its copy keep 0.05 V, the tightest point of the fold.
+x1 sits at 3.04 V at tt and 2.69 V at ss, 105 C. With the terminals at 1.25 V at ss, 105 C, the fold source and its copy keep 0.10 V and 0.09 V, normal and boosted alike, the tightest point of the fold. The `vf` devices keep 0.10 V normal and 0.11 V boosted with the terminals at 2.05 V.
 
 ## DC results
 
@@ -76,7 +76,19 @@ The boost legs leak a little at 105 C, which leaves 0.25 nA of step at ff_hot. T
 
 ### Mismatch of the boost legs
 
-In a scratch copy of the zero-volt operating points at tt (VF = 2.884 V, kit mismatch on, seeds 1 to 8, terminals together at 1.45, 1.65 and 1.85 V), the worst step over the eight seeds and both terminals was 7.3 nA, and the worst normal zero current 8.5 nA. The first circuit gave 7.6 nA and 10.8 nA in the same deck, so the per-leg cascodes and the second common gate remove the systematic part but not the spread. A 1 mV gate offset on one group at a time (same deck, no mismatch) gives the step sensitivity of each group, and dividing by the square root of its area ranks them.
+The fres_dc testbench with eight mismatch samples at tt (`signoff sim signoff/kakri.toml fres_dc --corner tt --samples 8`) gives these spreads. Its zero-volt figures are taken at n1 only.
+
+| Figure | Nominal | Samples, least to most | Sigma |
+|---|---|---|---|
+| fres_offset_na | 0.58 | 0.77 to 4.52 | 1.15 |
+| fres_boost_offset_na | 1.15 | 0.95 to 6.40 | 1.98 |
+| fres_boost_step_na | 0.0006 | 1.21 to 3.33 | 0.78 |
+| fres_nonlinearity_pct | 0.15 | 0.13 to 0.27 | 0.05 |
+| fres_boost_ratio_low | 1.996 | 1.989 to 2.005 | 0.005 |
+
+A step of 1 nA at node B moves `out` by about 3 mV once the filter has settled, so a step as large as the worst sample's 3.3 nA on the B terminal of R3 is worth about 10 mV against the 5 mV band at `ready`. The wake testbench showed 9.5 mV on the first circuit, so the legs' matching has not moved far and still needs a larger area or a longer TRIM interval. The testbench's earlier version did not print the step, so there is no signoff figure of the first circuit to compare.
+
+In a scratch deck of the zero-volt operating points at tt (VF = 2.884 V, kit mismatch on, seeds 1 to 8, terminals together at 1.45, 1.65 and 1.85 V), the worst step over the eight seeds and both terminals was 7.3 nA, and the worst normal zero current 8.5 nA. The first circuit gave 7.6 nA and 10.8 nA in the same deck, so the per-leg cascodes and the second common gate remove the systematic part but not the spread. A 1 mV gate offset on one group at a time (same deck, no mismatch) gives the step sensitivity of each group, and dividing by the square root of its area ranks them.
 
 | Group | Size | Step per mV | Step per mV over the square root of area |
 |---|---|---|---|
@@ -91,7 +103,7 @@ Counting both legs of every group at each terminal, and taking one threshold-spr
 
 ## Noise
 
-From scratch copies of the noise testbench deck (the whole circuit, `.noise` from `vin` to `out`, 20 Hz to 20 kHz) at the codes that its trim search chose (code 20 at tt, code 4 at ff_hot), with only kakri_fres changed. The previous netlist gives 114.9 uVrms at tt and 146.8 uVrms at ff_hot in the same decks, and this one 112.6 and 143.1 uVrms. The resistors give 94% of the noise power at ff_hot, and R3 alone 79%, because a current at node B reaches `out` through 3 MOhm.
+The noise testbench (`signoff sim signoff/kakri.toml noise --corner C`) gives 112.6 uVrms at tt and 143.1 uVrms at ff_hot, against 114.9 and 146.8 uVrms with the previous netlist. At tt its trim search now picks entry 6 (code 17, 3915 Hz at the search) rather than entry 7 (code 20, 4085 Hz), because R fell by about 0.5% (the ff_hot search gives 3941.0 Hz at entry 0, against 3919.5 Hz before). The two entries lie 2.1% either side of 4.0 kHz. Scratch copies of the testbench deck at code 20 (tt) and code 4 (ff_hot), with only kakri_fres changed, give 112.6 and 143.1 uVrms as well, and they give the breakdown below. The resistors make 94% of the noise power at ff_hot, and R3 alone 79%, because a current at node B reaches `out` through 3 MOhm.
 
 The contributions below are summed over the three resistors at ff_hot. The share is of the output noise power.
 
