@@ -201,7 +201,8 @@ Boost, Wake-up sequence, CI time).
        ends: 9.5 mV at ``out`` after ``ready`` on the worst of eight samples at tt.
      - blocks the meaning of ``ready``
      - legs sized for matching, TRIM count set from the mismatch run
-     - the project row ``ready_error_mismatch`` (``burst``, eight samples at tt)
+     - the project rows ``ready_error_mismatch`` and ``function_mismatch`` (``wake``, eight samples at
+       tt)
    * - 24
      - A source holding ``vfh`` for the operating-point benches would stand in for one of the IP's
        blocks in the benches that judge cutoff, attenuation, noise and stability.
@@ -214,9 +215,11 @@ Boost, Wake-up sequence, CI time).
      - CI took 38 minutes (277 CPU-minutes) on 8 cores, which a 2-core machine could not finish within
        120 minutes.
      - blocks every landing on a small machine
-     - trim search by bisection, ``thd`` with the clock stopped, the mismatch runs cut to the first
-       burst and its gain step (``burst``)
-     - the time of ``make test`` in the README
+     - trim search by bisection, ``thd`` with the clock stopped, and a wake deck of 650 us in place of
+       990 us whose gain comes from the settled levels of its two bursts. Not enough: the pump and the
+       sequencer's clock events make every whole-circuit transient cost about 1.5 s of CPU per
+       simulated microsecond (design note *CI time*)
+     - the time of ``make test`` in the README; still open (``ci_time`` in ``signoff/pending``)
    * - 26
      - With VF near 3.45 V at ss, 105 C, 3.0 V the ``vf``-device drains need about 2.5 V at rest and
        2.6 V at the top of the swing, while the fold held them at 2.4 V, with four times the typical

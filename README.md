@@ -19,15 +19,16 @@ quickly between telemetry bursts and raises `ready` once the output is valid.
                           │
                          vss
 
-  R1, R2, R3  kakri_fres, gates at vf       vf    kakri_vfgen, I_VF = (16 + dac) I_unit
-  op-amp      kakri_opamp                   bias  kakri_bias (beta multiplier, bias_ok)
-  clamps, level shifters, power-on clear    kakri_shift
+  R1, R2, R3  kakri_fres, gates at vf       vf    kakri_vfgen on vfh, I_VF = (16 + dac) I_unit
+  op-amp      kakri_opamp                   vfh   kakri_pump, about vdda + 0.87 vddl from clk
+  bias        kakri_bias (beta multiplier, bias_ok)
+  clamps, level shifters, clock gate, power-on clear    kakri_shift
   clk, en, trim[3:0] ──▶ kakri_seq ──▶ run, boost, dac[5:0], ready
 ```
 
 ## Results
 
-Figures from the sign-off run of commit fd2ca03 (`make test` in a clean clone with an empty HOME, 2026-12-24), every one
+Figures from the sign-off run of commit fd2ca03, on the first circuit before the VF rail and the JOIN step, (`make test` in a clean clone with an empty HOME, 2026-12-24), every one
 from the schematic netlists in ngspice with all blocks on transistors (no layout is extracted yet). The verdict of that run
 was SIGNOFF FAIL, because the misses below were not yet listed in `signoff/pending`; they are now, so the run ends SIGNOFF
 OPEN, with the open items in that list. Noise is an estimate from `.noise`. The corners are tt (3.3 V, 27 C), ss_cold (ss,
@@ -60,12 +61,15 @@ compensation fault (`tests/faults/opamp_compensation.patch`) is caught by the st
 
 | Command | What it does |
 |---|---|
-| `make` | runs every bench of the whole circuit at the typical corner and prints its figures |
+| `make` | runs every bench at the typical corner side by side on the machine's cores (`JOBS=N` to change), prints every figure and ends with the rows that missed |
 | `make test` | runs the Python tests, then `signoff run signoff/kakri.toml`, then prints `signoff/pending` |
+| `make crossings` | the runs outside CI at the crossings of the specification's ranges (design note *Runs outside CI*) |
+| `python3 tb/plot_wake.py RUN PICTURE.png` | plots `out`, A, B, `vf`, `vfh` and the sequencer's edges of a wake run folder |
 
 `make test` is the test command that CI runs (`.ci/run`, which first installs
-the pinned Python packages of `requirements.txt`). On this project's 8-core
-machine the run above took about 25 minutes, almost all of it in the sign-off.
+the pinned Python packages of `requirements.txt` and, from Debian's packages,
+any of ngspice, Icarus Verilog, Yosys, Magic, Netgen and KLayout that is
+missing; a tool still missing after that fails the run). `make test` has not been timed on the current circuit: a run on 8 cores shared with other simulations had not finished after two hours (design note *CI time*).
 
 The project needs these tools on the path: ngspice (45, with XSPICE and its
 Icarus co-simulation library), Icarus Verilog, Yosys, GNU make, Python 3.11
@@ -95,9 +99,9 @@ that list.
 
 | Folder | Contents |
 |---|---|
-| ip/ | one analog block a file as a SPICE subcircuit, and the analog top `kakri_analog`. `kakri_opamp`, `kakri_bias`, `kakri_shift` and `kakri_analog` are hand-written; `kakri_fres` and `kakri_vfgen`, whose stacks and units repeat, are typed out by the scripts beside them |
+| ip/ | one analog block a file as a SPICE subcircuit, and the analog top `kakri_analog`. `kakri_opamp`, `kakri_bias`, `kakri_shift`, `kakri_pump` and `kakri_analog` are hand-written; `kakri_fres` and `kakri_vfgen`, whose stacks and units repeat, are typed out by the scripts beside them |
 | rtl/ | the sequencer `kakri_seq` and its trim table |
-| tb/ | benches (ngspice decks, the trim search, the wake-up run) and the measurement module; tb/crossings/ holds runs outside CI (`make crossings`) |
+| tb/ | benches (ngspice decks, the trim search, the step and wake-up runs), the measurement module and the wake plot; tb/crossings/ holds runs outside CI (`make crossings`) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, planted faults |
 | doc/ | the design review (doc/design_review.rst) and the design notes (doc/notes/), one for each block and each design failure outside a block |

@@ -31,7 +31,18 @@ the part first) the output was 28.8 mV off at the end of BOOST and settled in
 1. Boost legs with parked gates in the resistor (see the design note of the
    floating resistor) removed the kick when BOOST ends but not this offset.
 
-Next to try: more headroom for the PMOS copies that return current into a
-terminal, through a lower cascode bias while boosted or wider copies with a
-smaller saturation voltage. Shortening BOOST does not help, because the offset
-is static.
+2. The wake waveforms then showed that the error is not static. When BOOST
+   started and `run` released the clamps in the same clock, the parked boost
+   legs joined their mirror nodes while the filter was already free, and `out`
+   first moved the wrong way: 66 mV at tt and 0.72 V at ss_cold, where A rose
+   to 1.87 V and `out` fell to 0.93 V. At ss_cold the filter had not recovered
+   when BOOST ended 130 us later, which is the 83 mV above. `kakri_seq` now
+   raises `boost` 15 clocks before `run` (the JOIN step), so the legs join
+   while the clamps hold A, B and `out`. The bypass switches of the `vf`
+   stacks became transmission gates, every boost leg got its own cascode, and
+   the fold moved closer to `vdda` (design note Floating resistor).
+
+The wake runs of the changed circuit at the three corners did not finish within the time-out of the
+sign-off run that was started for them, so this attempt has no wake figures yet. A transient of one
+resistor shows that after `boost` rises the fold needs 14.6 us (tt) and 16.4 us (ss_cold) to recover,
+against a JOIN of 15 clocks, so JOIN may need about 20 clocks.

@@ -7,8 +7,10 @@ temperature. At 3.0 V the VF generator's output can rise only to about
 vdda - 0.1 V = 2.9 V, at every temperature. A part whose trim put VF above
 2.9 V therefore loses S, and with it cutoff, when the supply drops to 3.0 V.
 The locked corners try 3.0 V only at -40 C, where S is smallest, so the
-project row `cutoff_low_supply` repeats the trim bench at 3.0 V and 27 C and
-105 C at each corner's process and passives.
+project row `cutoff_low_supply` judges the cutoff at 3.0 V and 27 C and
+105 C at each corner's process and passives. Since the pump (attempt 2) the
+figure comes from the step bench, because an operating point never sees the
+pumped rail.
 
 Cutoff after trim, from the trim bench at 3.0 V in the sign-off run of commit fd2ca03 (`make test` in a clean clone, 2026-12-24). The limit is 3600 to 4400 Hz.
 
@@ -33,10 +35,19 @@ is 1/(β R) whatever the code.
 1. Analysis above, and the rows at 3.0 V run on the first whole circuit
    (figures in the table). Not met at 105 C at tt and ss.
 
-Options not yet tried: a VF rail above `vdda` that still has a DC operating
-point (a clocked lift has none, which rules out the simple charge pump), and
-native devices for the `vss`-referenced stacks, whose source is at `vss` so
-their body effect does not matter. With equal β the square terms still
-cancel for unequal thresholds, and S becomes VF - VT(vf) - VT(native), about
-0.7 V lower VF. The open question there is β matching between the two device
-kinds over corners, which sets HD2.
+2. The VF generator runs from `vfh`, which `kakri_pump` lifts to about
+   `vdda` + 0.87 `vddl` from the clock (design note VF rail). A clock-presence
+   detector releases `vfh` to `vdda` while the clock is stopped, so every
+   operating point is a real state of the product, and the step bench judges
+   the cases that need the pump: it trims the part, runs it with the clock,
+   steps `vin` by 50 mV and fits a biquad to the step. The fold of the
+   resistor was moved closer to `vdda` at the same time (design note Floating
+   resistor), so the `vf` devices stay saturated at the higher VF.
+
+With the pump, the step bench (`signoff sim signoff/kakri.toml step --at vdd=3.0 --at temp=105`,
+one run at each corner's process, commit of this note) gave 3895 Hz at ss with the passives high
+(VF generator margin 726 mV, `vf`-device drain margin 121 mV) and 3993 Hz at tt (1167 mV and 304 mV),
+against 2890 Hz and 3405 Hz before. The runs at 27 C and at ff were not made outside the sign-off run.
+Note that the AC cutoff of the same runs (2896 Hz and 3415 Hz) is that of the released state with the
+clock stopped, so the step bench's agreement with AC is judged at tt, 3.3 V only, where VF is under the
+static cap.
