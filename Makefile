@@ -2,7 +2,7 @@
 
 CONFIG := signoff/kakri.toml
 CORNER ?= tt
-BENCHES := trim step wake thd noise supply sleep loop startup pump fres_dc headroom
+BENCHES := trim step wake wake_mismatch thd noise supply sleep loop startup pump fres_dc headroom
 JOBS ?= $(shell nproc)
 TRIM_TABLE := $(CURDIR)/rtl/kakri_trim.hex
 SIM := build/signoff/sim

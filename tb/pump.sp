@@ -27,6 +27,8 @@ vdac5 dac_l5 0 {vddl}
 
 xdut vin vcm out en clk run_l boost_l dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 bias_ok_l por_l vdda vddl 0 kakri_analog
 
+* KLU, the sparse solver for this size of matrix; set in the transient decks only, as it breaks .noise
+.options klu
 .control
 save v(vdda) v(vddl) v(xdut.vfh) v(xdut.vf) v(xdut.xpump.absent) v(xdut.xpump.ck1) v(xdut.xpump.ck2) v(xdut.xpump.fa) v(xdut.xpump.fb) v(xdut.xpump.hold) v(xdut.xpump.holdb) v(xdut.xpump.nr1) v(xdut.pclk) v(xdut.pd) v(xdut.pdb) v(xdut.xpump.pha) v(xdut.xpump.phb) v(xdut.xpump.present) v(xdut.xpump.rh) v(xdut.xpump.ta) v(xdut.xpump.ta1) v(xdut.xpump.ta2) v(xdut.xpump.ta3) v(xdut.xpump.ta4) v(xdut.xpump.ta5) v(xdut.xpump.ta6) v(xdut.xpump.tb) v(xdut.xpump.tb1) v(xdut.xpump.tb2) v(xdut.xpump.tb3) v(xdut.xpump.tb4) v(xdut.xpump.tb5) v(xdut.xpump.tb6)
 tran 2n 45u 0 20n

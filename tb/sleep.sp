@@ -34,6 +34,8 @@ aseq [clk_d en_d trim3_d trim2_d trim1_d trim0_d bias_ok_d por_d] [run_d boost_d
 aout [run_d boost_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d ready_d] [run_l boost_l dac_l5 dac_l4 dac_l3 dac_l2 dac_l1 dac_l0 ready] to_analog
 
 * Take the current from a transient: a failed operating point would hide in it otherwise.
+* KLU, the sparse solver for this size of matrix; set in the transient decks only, as it breaks .noise
+.options klu
 .control
 save i(vvdda) i(vvddl)
 tran 0.1u 60u 0 0.25u

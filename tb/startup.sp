@@ -33,6 +33,8 @@ xdut vin vcm out en clk run_l boost_l dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 
 vprobe probe 0 1.2
 xprobe probe xdut.ibias_opamp 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* KLU, the sparse solver for this size of matrix; set in the transient decks only, as it breaks .noise
+.options klu
 .control
 save v(vdda) v(bias_ok_l) i(vprobe) v(xdut.vf)
 tran 20n 120u 0 50n

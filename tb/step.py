@@ -55,6 +55,9 @@ vrun run_l 0 pwl(0 0 {run} 0 {run_end} {{vddl}})
 vboost boost_l 0 0
 {dac_sources}
 xdut vin vcm out en clk run_l boost_l dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 bias_ok_l por_l vdda vddl 0 kakri_analog
+
+* KLU, the sparse solver for this size of matrix; set in the transient decks only, as it breaks .noise
+.options klu
 """
 
 

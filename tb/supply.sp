@@ -27,6 +27,8 @@ vdac5 dac_l5 0 0
 
 xdut vin vcm out en clk run_l boost_l dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 bias_ok_l por_l vdda vddl 0 kakri_analog
 
+* KLU, the sparse solver for this size of matrix; set in the transient decks only, as it breaks .noise
+.options klu
 .control
 save i(vvdda) i(vvddl) v(out)
 tran 0.1u 200u 0 0.5u

@@ -1,4 +1,4 @@
-"""THD of the thd bench's record: the last four cycles of the 1 kHz tone."""
+"""THD of the thd bench's record: the last two cycles of the 1 kHz tone."""
 
 import os
 import sys
@@ -11,8 +11,8 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         columns = measure.read_columns(folder / "thd_wave.txt", ["out", "vin"])
-        thd = measure.thd_db(columns["scale"], columns["out"], 1000.0, 4)
-        source = measure.thd_db(columns["scale"], columns["vin"], 1000.0, 4)
+        thd = measure.thd_db(columns["scale"], columns["out"], 1000.0, 2)
+        source = measure.thd_db(columns["scale"], columns["vin"], 1000.0, 2)
     except measure.MeasureError as error:
         print(f"error: thd: {error}")
         return 1

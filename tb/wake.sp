@@ -34,6 +34,8 @@ ain [clk en trim3 trim2 trim1 trim0 bias_ok_l por_l] [clk_d en_d trim3_d trim2_d
 aseq [clk_d en_d trim3_d trim2_d trim1_d trim0_d bias_ok_d por_d] [run_d boost_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d ready_d] kakri_seq
 aout [run_d boost_d dac5_d dac4_d dac3_d dac2_d dac1_d dac0_d ready_d] [run_l boost_l dac_l5 dac_l4 dac_l3 dac_l2 dac_l1 dac_l0 ready] to_analog
 
+* KLU, the sparse solver for this size of matrix; set in the transient decks only, as it breaks .noise
+.options klu
 .control
 save v(out) v(vin) v(boost_l) v(run_l) v(ready) v(xdut.a) v(xdut.b) v(xdut.vf) v(xdut.vfh)
 tran 0.1u 650u 0 0.25u

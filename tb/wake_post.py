@@ -1,4 +1,8 @@
-"""Settling, gain, output excursion and the output error at the sequencer's edges, from the wake record."""
+"""Settling, gain, output excursion and the output error at the sequencer's edges, from the wake record.
+
+The nominal record (tb/wake.sp) has two bursts and takes the gain between their settled
+levels. A mismatch sample's record (tb/wake_mismatch.sp) has one burst and takes the gain
+from a biquad fitted to an input step made after ready."""
 
 import math
 
@@ -12,6 +16,14 @@ BURSTS = (
     {"start": 10e-6, "final": (280e-6, 305e-6), "end": 309.5e-6},
     {"start": 350e-6, "final": (620e-6, 645e-6), "end": 650e-6},
 )
+
+# The mismatch record: en rises at 2 us and stays high, the settled level is taken just
+# before the gain step at 282 us, and the fit of that step starts at 240 us, after ready,
+# with the free response of what is left of the wake-up.
+ONE_BURST = {"start": 2e-6, "final": (262e-6, 281e-6), "end": 281.5e-6}
+GAIN_STEP = 282e-6
+GAIN_FIT_FROM = 240e-6
+GAIN_STEP_AFTER = (402e-6, 412e-6)
 
 
 def first_fall(time, signal, threshold, after):
@@ -61,4 +73,20 @@ def figures(columns, logic_high):
     )
     result["gain"] = abs(gain)
     result["inverting"] = 1.0 if gain < 0 else 0.0
+    return result
+
+
+def one_burst_figures(columns, logic_high):
+    """Figures of the one burst, and the DC gain from a biquad fitted to the gain step."""
+    result = burst_figures(columns, ONE_BURST, logic_high)
+    time = columns["scale"]
+    step_volts = (measure.mean_between(time, columns["vin"], *GAIN_STEP_AFTER)
+                  - measure.mean_between(time, columns["vin"], *ONE_BURST["final"]))
+    f0, q, gain, final, delay, rms = measure.fit_biquad_step(time, columns["out"], GAIN_FIT_FROM, GAIN_STEP, step_volts)
+    # The model is out = final + gain * step * (1 - y), so a positive gain is an inverting filter.
+    result["gain"] = abs(gain)
+    result["inverting"] = 1.0 if gain > 0 else 0.0
+    result["gain_fit_f0_hz"] = f0
+    result["gain_fit_q"] = q
+    result["gain_fit_rms_uv"] = rms * 1e6
     return result

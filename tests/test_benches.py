@@ -124,3 +124,36 @@ def test_trim_table_garbled(tmp_path, text):
 def test_trim_table_missing(tmp_path):
     with pytest.raises(trim_table.TableError):
         trim_table.read(tmp_path / "absent.hex")
+
+
+def one_burst_record(gain, f0=4000):
+    """The mismatch record: a step from rest at the rise of en, then the gain step after ready."""
+    time = np.linspace(0, 412e-6, 41201)
+    vin = np.where(time >= 2e-6, 1.40, 1.90)
+    vin[time >= 282e-6] = 1.90
+    out = 1.65 + 0.25 * gain * butterworth_step(time - 2e-6, f0)
+    out -= 0.5 * gain * butterworth_step(time - 282e-6, f0)
+    boost = np.where((time > 30e-6) & (time < 170e-6), 1.8, 0.0)
+    run = np.where(time > 45e-6, 1.8, 0.0)
+    ready = np.where(time > 215e-6, 1.8, 0.0)
+    return {"scale": time, "out": out, "vin": vin, "boost": boost, "run": run, "ready": ready}
+
+
+@pytest.mark.parametrize("gain", [0.97, 1.0, 1.025])
+def test_one_burst_gain_from_the_fitted_step(gain):
+    # The first step has not quite settled at 240 us, where the fit starts; the fit's free
+    # response takes that up, so the gain is the filter's own.
+    result = wake_post.one_burst_figures(one_burst_record(gain), 1.8)
+    assert result["gain"] == pytest.approx(gain, abs=1e-3)
+    assert result["inverting"] == 1.0
+    assert result["gain_fit_f0_hz"] == pytest.approx(4000, rel=1e-2)
+    assert result["ready_us"] == pytest.approx(213.0, abs=0.1)
+
+
+def test_one_burst_error_after_ready():
+    # an error of 3 mV from ready to the gain step is read against the level before the step;
+    # at 8 kHz the first step itself has settled to some 0.1 mV by ready
+    record = one_burst_record(1.0, 8000)
+    time = record["scale"]
+    record["out"] = record["out"] + np.where((time > 230e-6) & (time < 240e-6), 3e-3, 0.0)
+    assert wake_post.one_burst_figures(record, 1.8)["error_after_ready_mv"] == pytest.approx(3.0, abs=0.1)
