@@ -216,9 +216,11 @@ Boost, Wake-up sequence, CI time).
        120 minutes.
      - blocks every landing on a small machine
      - trim search by bisection, ``thd`` with the clock stopped, and a wake deck of 650 us in place of
-       990 us whose gain comes from the settled levels of its two bursts. Not enough: the pump and the
-       sequencer's clock events make every whole-circuit transient cost about 1.5 s of CPU per
-       simulated microsecond (design note *CI time*)
+       990 us whose gain comes from the settled levels of its two bursts. Not enough: the steps of
+       every whole-circuit transient crowd at the clock's edges in the pump and the clock gate. Then a
+       charge tolerance of 1 pC and KLU in the transients (a third of the analysis time, the same step
+       figures at tt, 3.0 V, 105 C), a one-burst wake bench for the mismatch samples, and a 3 ms THD
+       record (design note *CI time*)
      - the time of ``make test`` in the README; still open (``ci_time`` in ``signoff/pending``)
    * - 26
      - With VF near 3.45 V at ss, 105 C, 3.0 V the ``vf``-device drains need about 2.5 V at rest and
@@ -246,3 +248,19 @@ Boost, Wake-up sequence, CI time).
      - blocks model agreement
      - the model carries the resistor's admittance against frequency from a block run
      - the model bench, not built yet (pending)
+   * - 30
+     - At tt the static VF does not fit under its cap: at code 20 the operating point with ``vfh``
+       at ``vdda`` gives ``vf`` 2.862 V, the running part 2.923 V, so the step cutoff (4290 Hz) is
+       5.0% above the AC cutoff (4085 Hz) that the trim search and the AC benches see.
+     - biases the trim and every AC bench at tt
+     - not mended yet: the output stage's headroom in ``kakri_vfgen`` with ``vfh`` at ``vdda``
+     - the project row ``step_agreement`` (missed, in ``signoff/pending``; design note *VF rail*)
+   * - 31
+     - The gain of a mismatch sample taken from the fitted step's own gain factor reads about 2% low
+       when the record ends 130 us after the step, because the factor trades against the free
+       response; the fitted final level does not.
+     - a false miss of ``function_mismatch``
+     - ``wake_mismatch`` takes the gain from the level before the step to the fitted final level
+     - ``test_one_burst_gain_from_the_fitted_step`` in tests/test_benches.py, and the refits of the
+       step bench's record in the design note *CI time*
+

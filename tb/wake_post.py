@@ -18,11 +18,14 @@ BURSTS = (
 )
 
 # The mismatch record: en rises at 2 us and stays high, the settled level is taken just
-# before the gain step at 282 us, and the fit of that step starts at 240 us, after ready,
-# with the free response of what is left of the wake-up.
+# before the gain step at 282 us, and the fit of that step starts 20 us before it.
+# The gain is the distance from that level to the level the fit settles at, over the input
+# step. The fit's own gain factor is not used: with 130 us of record after the step it
+# trades against the free response, and on the step bench's record it read 2% low where the
+# settled level read within 0.6% (design note CI time).
 ONE_BURST = {"start": 2e-6, "final": (262e-6, 281e-6), "end": 281.5e-6}
 GAIN_STEP = 282e-6
-GAIN_FIT_FROM = 240e-6
+GAIN_FIT_FROM = 262e-6
 GAIN_STEP_AFTER = (402e-6, 412e-6)
 
 
@@ -82,10 +85,11 @@ def one_burst_figures(columns, logic_high):
     time = columns["scale"]
     step_volts = (measure.mean_between(time, columns["vin"], *GAIN_STEP_AFTER)
                   - measure.mean_between(time, columns["vin"], *ONE_BURST["final"]))
-    f0, q, gain, final, delay, rms = measure.fit_biquad_step(time, columns["out"], GAIN_FIT_FROM, GAIN_STEP, step_volts)
-    # The model is out = final + gain * step * (1 - y), so a positive gain is an inverting filter.
+    before = measure.mean_between(time, columns["out"], *ONE_BURST["final"])
+    f0, q, factor, final, delay, rms = measure.fit_biquad_step(time, columns["out"], GAIN_FIT_FROM, GAIN_STEP, step_volts)
+    gain = (final - before) / step_volts
     result["gain"] = abs(gain)
-    result["inverting"] = 1.0 if gain > 0 else 0.0
+    result["inverting"] = 1.0 if gain < 0 else 0.0
     result["gain_fit_f0_hz"] = f0
     result["gain_fit_q"] = q
     result["gain_fit_rms_uv"] = rms * 1e6

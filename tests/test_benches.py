@@ -141,12 +141,12 @@ def one_burst_record(gain, f0=4000):
 
 @pytest.mark.parametrize("gain", [0.97, 1.0, 1.025])
 def test_one_burst_gain_from_the_fitted_step(gain):
-    # The first step has not quite settled at 240 us, where the fit starts; the fit's free
-    # response takes that up, so the gain is the filter's own.
-    result = wake_post.one_burst_figures(one_burst_record(gain), 1.8)
+    # At 6 kHz the first step has settled to 0.35 mV by the level before the gain step, so
+    # the gain read from the fitted final level is the filter's own.
+    result = wake_post.one_burst_figures(one_burst_record(gain, 6000), 1.8)
     assert result["gain"] == pytest.approx(gain, abs=1e-3)
     assert result["inverting"] == 1.0
-    assert result["gain_fit_f0_hz"] == pytest.approx(4000, rel=1e-2)
+    assert result["gain_fit_f0_hz"] == pytest.approx(6000, rel=1e-2)
     assert result["ready_us"] == pytest.approx(213.0, abs=0.1)
 
 

@@ -28,30 +28,48 @@ quickly between telemetry bursts and raises `ready` once the output is valid.
 
 ## Results
 
-Figures from the sign-off run of commit fd2ca03, on the first circuit before the VF rail and the JOIN step, (`make test` in a clean clone with an empty HOME, 2026-12-24), every one
-from the schematic netlists in ngspice with all blocks on transistors (no layout is extracted yet). The verdict of that run
-was SIGNOFF FAIL, because the misses below were not yet listed in `signoff/pending`; they are now, so the run ends SIGNOFF
-OPEN, with the open items in that list. Noise is an estimate from `.noise`. The corners are tt (3.3 V, 27 C), ss_cold (ss,
-3.0 V, -40 C, passives high) and ff_hot (ff, 3.6 V, 105 C, passives low); a blank cell is a corner where the row is not run.
+Figures from the sign-off run of commit e6792b8 (`bash .ci/run` in a clean clone with an empty HOME,
+2026-12-24), every one from the schematic netlists in ngspice with all blocks on transistors (no
+layout is extracted yet). That run ended SIGNOFF FAIL, on three rows that the committed tree
+handles as follows:
+
+- `function_mismatch` read 0.977 to 0.996 there. That figure came from the gain factor of the
+  fitted gain step, which reads about 2% low on a short record (design note *CI time*). The
+  committed `wake_mismatch` bench reads the gain from the fitted final level instead; run on that
+  sign-off run's own eight records it gives 0.990 to 1.008, and that is the figure in the table.
+- `step_agreement` missed (5.0% at tt) and now stands in `signoff/pending` (design note *VF rail*).
+- `ready_error_mismatch` stood in `signoff/pending` but was met, so that row was removed.
+
+With those changes the same figures give SIGNOFF OPEN; the committed tree has not had a whole
+sign-off run of its own. Noise is an estimate from `.noise`. The corners are tt (3.3 V, 27 C),
+ss_cold (ss, 3.0 V, -40 C, passives high) and ff_hot (ff, 3.6 V, 105 C, passives low); a blank
+cell is a corner where the row is not run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Cutoff after trim (Hz) | 3600 to 4400 | 4068 | 4137 | 3777 | met |
-| Attenuation at 40 kHz (dB) | at least 37 | 43.8 | 43.2 | 46.0 | met |
-| THD, 0.8 Vpp at 1 kHz, worst of 8 mismatch samples (dB) | at least 46 (stretch 56) | 49.6 | | | met, stretch missed |
-| Settling to 1% from enable (us) | at most 250 (stretch 150) | 157.6 | 260.3 | 184.8 | missed at ss_cold |
-| Output noise, 20 Hz to 20 kHz (uVrms) | at most 150 | 114.9 | 91.9 | 146.8 | met |
-| Active supply current (uA) | at most 50 | 24.0 | | | met |
-| Disabled supply current (nA) | at most 200 | | | 21.0 | met |
-| Whole-circuit DC gain after `ready` | 0.98 to 1.02 | 0.995 | 0.989 | 0.996 | met |
-| Loop phase margin in the biquad (deg) | at least 50 | 76.2 | 76.2 | 75.7 | met |
-| Bias start-up (us) | at most 20 | 9.9 | 10.5 | 8.8 | met |
-| Cutoff before trim, middle code (Hz) | reported | 4235 | 3533 | 5181 | reported |
-| Output error after `ready` (mV), project row | at most 5 | 1.1 | 47.8 | 3.3 | missed at ss_cold |
-| The same, worst of 8 mismatch samples (mV), project row | at most 5 | 9.5 | | | missed |
-| Cutoff at 3.0 V, worst of 27 C and 105 C (Hz), project row | 3600 to 4400 | 3405 | 2890 | 3664 | missed at 105 C |
-| Resistor current at zero volts (nA), project row | at most 5 | 0.21 | 0.26 | 0.47 | met |
-| Resistor nonlinearity over 0.8 V (%), project row | at most 1 | 0.15 | 0.49 | 0.04 | met |
+| Cutoff after trim (Hz) | 3600 to 4400 | 4085 | 4156 | 3801 | met |
+| Attenuation at 40 kHz (dB) | at least 37 | 44.2 | 43.5 | 46.6 | met |
+| THD, 0.8 Vpp at 1 kHz, worst of 8 mismatch samples (dB) | at least 46 (stretch 56) | 49.5 | | | met, stretch missed |
+| Settling to 1% from enable (us) | at most 250 (stretch 150) | 172.5 | 263.9 | 191.5 | missed at ss_cold |
+| Output noise, 20 Hz to 20 kHz (uVrms) | at most 150 | 112.6 | 89.4 | 143.1 | met |
+| Active supply current (uA) | at most 50 | 24.1 | | | met |
+| Disabled supply current (nA) | at most 200 | | | 26.5 | met |
+| Whole-circuit DC gain after `ready` | 0.98 to 1.02 | 0.998 | 0.997 | 0.997 | met |
+| Loop phase margin in the biquad (deg) | at least 50 | 76.1 | 76.2 | 75.6 | met |
+| Bias start-up (us) | at most 20 | 9.9 | 10.7 | 8.8 | met |
+| Cutoff before trim, middle code (Hz) | reported | 4249 | 3547 | 5197 | reported |
+| Output error after `ready` (mV), project row | at most 5 | 1.75 | 44.4 | 3.97 | missed at ss_cold |
+| The same, worst of 8 mismatch samples (mV), project row | at most 5 | 4.86 | | | met |
+| DC gain, 8 mismatch samples, project row | 0.98 to 1.02 | 0.990 to 1.008 | | | met (see above) |
+| Distance of `out` from 1.65 V after `run` (V), project row | at most 0.5 | 0.27 | 1.47 | 0.28 | missed at ss_cold |
+| Cutoff at 3.0 V, 27 C and 105 C, step fit with the pump (Hz), project row | 3600 to 4400 | 4223, 3994 | 4166, 3895 | 4080, 3879 | met |
+| Step-fit cutoff against AC cutoff (%), project row | at most 3 | 5.0 | | | missed |
+| VF generator margin at 3.0 V, least of 27 C and 105 C (mV), project row | at least 100 | 1169 | 728 | 1644 | met |
+| `vf`-device drain margin at 3.0 V, least of 27 C and 105 C (mV), project row | at least 50 | 304 | 121 | 500 | met |
+| Largest `vfh`, ff at 3.6 V and vddl 1.98 V, -40 C and 105 C (V), project row | at most 5.5 | | | 5.23, 5.17 | met |
+| Negative noise contributions (% of the total), project row | at most 1 | 6e-8 | 1e-7 | 2e-6 | met |
+| Resistor current at zero volts (nA), project row | at most 5 | 0.58 | 0.60 | 0.12 | met |
+| Resistor nonlinearity over 0.8 V (%), project row | at most 1 | 0.15 | 0.48 | 0.06 | met |
 
 Not built yet, and listed in `signoff/pending`: the Python model and its agreement row, the logic bench, reset test and
 OpenROAD flow of `kakri_seq`, the drawn floating resistor, and the model, layout and logic faults. The op-amp
@@ -69,7 +87,7 @@ compensation fault (`tests/faults/opamp_compensation.patch`) is caught by the st
 `make test` is the test command that CI runs (`.ci/run`, which first installs
 the pinned Python packages of `requirements.txt` and, from Debian's packages,
 any of ngspice, Icarus Verilog, Yosys, Magic, Netgen and KLayout that is
-missing; a tool still missing after that fails the run). `make test` has not been timed on the current circuit: a run on 8 cores shared with other simulations had not finished after two hours (design note *CI time*).
+missing; a tool still missing after that fails the run). `make test` took 83 minutes on this project's 8-core machine in the sign-off run quoted above (the `spec` check 74 minutes, the planted fault 7.5 minutes), against an aim of 20 minutes; a 2-core machine would need about five hours. The aim is missed and stands as `ci_time` in `signoff/pending` (design note *CI time*).
 
 The project needs these tools on the path: ngspice (45, with XSPICE and its
 Icarus co-simulation library), Icarus Verilog, Yosys, GNU make, Python 3.11

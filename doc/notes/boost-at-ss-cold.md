@@ -46,3 +46,23 @@ The wake runs of the changed circuit at the three corners did not finish within 
 sign-off run that was started for them, so this attempt has no wake figures yet. A transient of one
 resistor shows that after `boost` rises the fold needs 14.6 us (tt) and 16.4 us (ss_cold) to recover,
 against a JOIN of 15 clocks, so JOIN may need about 20 clocks.
+
+## The changed circuit in the wake bench
+
+The sign-off run of the changed circuit (clean clone, `make test`, 2026-12-24, the run that the
+README quotes) gives at ss_cold: settling 263.9 us, 91.6 mV at the end of BOOST, 44.4 mV after
+`ready` and an excursion of 1.47 V from rest, so the settling, ready_error and wake_excursion rows
+miss there. tt (172.5 us, 1.75 mV) and ff_hot (191.5 us, 3.97 mV) meet them. JOIN measures 15 us at
+every corner.
+
+The waveforms of that run (`python3 tb/plot_wake.py` on its ss_cold folder, not committed) show
+that the join no longer kicks the output while the clamps hold, but that about 8 us after `run`
+rises, with BOOST on, node A climbs to 1.93 V while `vin` sits at 1.40 V, and `out` swings the
+wrong way down to 0.47 V in burst 1 (0.17 V in burst 2) and comes back over some 100 us. Only
+then does it head for its level, and it is still 90 mV off when BOOST ends. `vf` and `vfh` stay
+flat through it. The release of the clamps into a boosted filter is therefore still the fault at
+ss_cold. Causes to separate next: the boost-leg ratio at ss_cold (1.85 in the resistor's DC bench,
+1.98 with the leg transmission gates and the lower cascode bias that are not yet in the circuit),
+and the fold's recovery after `boost` rises (16.4 us at ss_cold against a JOIN of 15 clocks).
+
+Recorded attempts on these rows: 2. They stay in `signoff/pending`.

@@ -1,39 +1,88 @@
 # CI time
 
 `make test` must finish within 20 minutes on 8 cores, so that a 2-core machine stays inside CI's
-120-minute limit. The first whole circuit took 38 minutes and 277 CPU-minutes. This note records
-where the time goes now and what was changed.
+120-minute limit. The first whole circuit took 38 minutes and 277 CPU-minutes. With the pump and the
+clock in every whole-circuit transient, a sign-off run did not finish within CI's 120 minutes. This
+note records where the time goes and what was changed.
 
 ## Where the time goes
 
-The costs below were measured on this project's 8-core machine with other simulations running
-beside them, so they are pessimistic by up to a factor of two.
+A whole-circuit transient solves about 1300 transistors (each `kakri_fres` 283, `kakri_vfgen` 253)
+at every time point, some 5 ms of device evaluation per Newton iteration. The number of time points
+is set by the clock. A 70 us stretch of the wake deck at tt (en rising at 10 us), run with ngspice's
+`rusage`, gave:
 
-| Step | Cost |
-|---|---|
-| reading the kit and the netlist in one ngspice session | about 5 s |
-| one AC sweep of the whole filter with its operating point | about 37 s |
-| whole-circuit transient with the clock running | about 1.5 s of CPU per simulated microsecond |
-| one trim search by bisection (4 or 5 sweeps) | 2.5 to 3.5 min |
+| Settings | Accepted (rejected) time points | Analysis time |
+|---|---|---|
+| ngspice defaults | 9305 (2677) | 398 s |
+| KLU | 9304 (2673) | 293 s |
+| KLU, chgtol = 1e-12 | 3625 (607) | 115 s |
 
-The transient cost is set by the clock. Every edge of the 1 MHz clock is an event at the sequencer's
-bridge, and ngspice restarts its time step there, so a 150 us stretch of the wake deck at tt took
-4602 time points (1704 of them rejected) and 26509 Newton iterations. The same stretch without the
-pump's clock gate, and with a smooth clock source in place of the pulse, gave exactly the same
-counts, so neither the pump nor the clock source's breakpoints add to it.
+With `en` low the run takes about 37 time points per microsecond; once `en` is high, about 140, with
+steps down to 4 ps. The steps crowd in the first 50 ns after each clock edge (about 70 of them per
+edge). At each of those steps the node with the largest local truncation error, read from the saved
+waveforms of all nodes, was one of the clock's own nets: `pclk`, the pump's plate drives `pha` and
+`phb`, its buffers `ck1` and `ck2`, the clock gate's `clkn`, and the inner nodes of the pump's
+clock-presence timers. These small nodes switch by a full logic swing in a few ns, and ngspice's
+default charge tolerance (chgtol = 1e-14 C) holds them to a few aF of charge error.
 
 ## What was changed
 
-- The trim search finds the entry nearest 4.0 kHz by bisection (4 or 5 sweeps in place of 16), and
-  its sweeps no longer solve the operating point twice.
-- The wake deck runs 650 us in place of 990 us. The DC gain is taken between the settled levels of
-  its two bursts, which step the input 0.5 V apart, instead of from a third step after `ready`.
-- The same wake deck serves the eight mismatch samples at typical.
-- `thd` keeps the clock stopped, in the pump's released state.
+- chgtol = 1e-12 for every run (`[spice]` in signoff/kakri.toml). The charge part of the time-step
+  control becomes reltol x 1 pC = 1 fC: 25 nV on the filter's 40 pF node A, and it leaves nodes
+  with more charge than 1 pC to reltol as before. It acts on transients only. The step bench at tt,
+  3.0 V, 105 C gave the same figures with it as with the defaults: step cutoff 3993.5 Hz against
+  3993 Hz, vfgen margin 1169 mV against 1167 mV, drain margin 303.7 mV against 304 mV.
+- KLU in every transient deck. It is not set for the AC and noise benches, because it breaks
+  `.noise`.
+- Device bypass (`bypass=1`) was tried and is not used. It cut another 30%, but the AC benches'
+  operating point with it landed in a false state (145.8 Hz at every trim entry at tt), and the step
+  bench at tt, 3.0 V, 105 C moved from 3993.5 Hz to 4042.3 Hz with a fit residual of 198 uV against
+  23 uV.
+- A chgtol of 1e-11 cut the time points by another 13% (3155 against 3625 on the same stretch); it
+  was not taken, because no run compared its figures.
+- The mismatch samples run their own bench, `wake_mismatch` (tb/wake_mismatch.sp): one burst from
+  `en`, then a 0.5 V input step at 282 us, some 70 us after `ready`, and the DC gain from the level
+  before that step to the level at which a biquad fitted to it settles (the step bench's fit, from
+  20 us before the step). It simulates 412 us in place of the nominal deck's 650 us. A first cut
+  took the fit's own gain factor, with the fit started at 240 us. On the eight samples of the
+  sign-off run it read 0.977 to 0.992 where the nominal deck reads 0.998 at tt. Refitting the step
+  bench's record at tt, 3.0 V, 105 C (50 mV step at 160 us) with the record cut 130 us after the
+  step gave the same fault: the gain factor read 0.979 to 0.982 (0.999 on the whole 240 us), while
+  the fitted final level against the level before the step read 0.997 to 1.006 for every start from
+  72 to 155 us. The factor trades against the free response when the record after the step is
+  short. The bench now reads the gain from the final level.
+- The THD bench records 3 ms in place of 6 ms: 1 ms for the filter to settle from its operating
+  point (18 of its 56 us time constants) and the last two cycles of the tone for the harmonics.
+- Earlier: the trim search finds the entry nearest 4.0 kHz by bisection (4 or 5 sweeps in place of
+  16), the wake deck runs 650 us in place of 990 us, and `thd` keeps the clock stopped.
+
+## Where the time still goes
+
+Times from `signoff sim` runs made side by side, seven at once on 8 cores, of the circuit before the
+THD record was shortened (wake runs with bypass, which is not used):
+
+| Run | Time |
+|---|---|
+| one trim search (4 or 5 AC sweeps, each about 30 s of operating point) | about 3 min |
+| trim bench at tt | 6.4 min |
+| wake at one corner (trim search and 650 us) | 18 to 19 min |
+| step at one condition (trim search, AC, 400 us) | 15.5 min |
+| thd, one mismatch sample, 6 ms | 8.4 to 9.3 min |
+
+Each of the 24 runs that trims its part runs its own search, about 70 CPU-minutes in all.
 
 ## Result
 
-A sign-off run started on a clean clone had not finished after two hours on 8 cores shared with
-other simulations, and its three nominal wake runs hit their 45-minute time-out. The time-out of
-`wake` and `step` is now 90 minutes. The 20-minute aim is missed and stands as `ci_time` in
-`signoff/pending`.
+`bash .ci/run` on a clean clone of commit e6792b8 with an empty HOME, alone on this project's
+8-core machine (the last 15 minutes shared with a rerun of the mismatch bench): 83 minutes from
+start to end. The `spec` check took 4435 s, the planted fault 447 s after it. The 20-minute aim is
+missed and stands as `ci_time` in `signoff/pending`. The runs that set the time, and what would cut
+them next:
+
+- 24 trim searches, one in each run that trims a part: a search shared by the runs of one process
+  and one sample, or a search that starts from the entry that the table predicts and stops after
+  two or three sweeps;
+- seven step runs of 400 us: a record that ends 150 us after the step, once the fit is shown to
+  hold its cutoff on it;
+- the planted fault runs after every other check and reruns the loop bench at three corners.

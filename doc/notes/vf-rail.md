@@ -63,3 +63,17 @@ At code 63 the VF precharge takes 15.5 to 16.2 us from `en` in the pump bench, o
 **Timer glitches at ff and 105 C.** With 0.25 pF timer capacitors the timers rose to about 0.5 V in each half period at ff_hot, `present` dropped, and the release switch tied `vfh` to `vdda` every cycle (0.45 V of ripple, 4.0 V settled). The capacitors are now 1 pF, and the timers peak at 0.15 V.
 
 **Driver leakage.** The plate drivers at 0.15 um drew 1.3 uA from `vddl` with the clock stopped at ff, 105 C. At 0.5 um they leak 0.3 nA.
+
+## The static cap at typical
+
+The sign-off run of 2026-12-24 that the README quotes gives `step_agreement` 5.0% at tt against
+3%: the step fit with the pump running gives 4290 Hz where the AC sweep with the clock stopped
+gives 4085 Hz, at the same trim entry (7, code 20). An operating point of that run's trimmed deck
+with `v(xdut.vf)` printed gives vf 2.862 V with vfh released to vdda (3.30 V), while the step run
+holds vf at 2.923 V between 100 and 160 us. So at tt the static VF does not fit under its cap as
+the architecture assumed: the AC benches (trim, noise, loop, thd) judge a part whose resistors are
+larger than those of the running part, and the trim search picks its code for that state. The
+running part's cutoff stays within 3600 to 4400 Hz (4290 Hz at 3.3 V, 4223 Hz at 3.0 V and 27 C,
+3994 Hz at 3.0 V and 105 C, all at tt), but `step_agreement` misses and stands in
+`signoff/pending`. No attempt has been made yet; the output stage's headroom in `kakri_vfgen` with
+vfh at vdda is the next place to look.
