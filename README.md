@@ -36,7 +36,7 @@ handles as follows:
 - `function_mismatch` read 0.977 to 0.996 there. That figure came from the gain factor of the
   fitted gain step, which reads about 2% low on a short record (design note *CI time*). The
   committed `wake_mismatch` bench reads the gain from the fitted final level instead; run on that
-  sign-off run's own eight records it gives 0.990 to 1.008, and that is the figure in the table.
+  sign-off run's own eight records it gives 0.990 to 1.008, and `signoff sim signoff/kakri.toml wake_mismatch --samples 8` of the committed tree gives the same eight figures (ready error 0.33 to 4.86 mV, both rows met); that is the figure in the table.
 - `step_agreement` missed (5.0% at tt) and now stands in `signoff/pending` (design note *VF rail*).
 - `ready_error_mismatch` stood in `signoff/pending` but was met, so that row was removed.
 
