@@ -83,11 +83,11 @@ def one_burst_figures(columns, logic_high):
     """Figures of the one burst, and the DC gain from a biquad fitted to the gain step."""
     result = burst_figures(columns, ONE_BURST, logic_high)
     time = columns["scale"]
-    step_volts = (measure.mean_between(time, columns["vin"], *GAIN_STEP_AFTER)
-                  - measure.mean_between(time, columns["vin"], *ONE_BURST["final"]))
+    vin_before = measure.mean_between(time, columns["vin"], *ONE_BURST["final"])
+    vin_after = measure.mean_between(time, columns["vin"], *GAIN_STEP_AFTER)
     before = measure.mean_between(time, columns["out"], *ONE_BURST["final"])
-    f0, q, factor, final, delay, rms = measure.fit_biquad_step(time, columns["out"], GAIN_FIT_FROM, GAIN_STEP, step_volts)
-    gain = (final - before) / step_volts
+    f0, q, factor, final, delay, rms = measure.fit_biquad_step(time, columns["out"], GAIN_FIT_FROM, GAIN_STEP, vin_after - vin_before)
+    gain = measure.gain(vin_before, vin_after, before, final)
     result["gain"] = abs(gain)
     result["inverting"] = 1.0 if gain < 0 else 0.0
     result["gain_fit_f0_hz"] = f0
