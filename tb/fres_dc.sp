@@ -37,6 +37,9 @@ e1 n1 cm diff 0 0.5
 e2 n2 cm diff 0 -0.5
 xdut n1 n2 vf ibias boost boostb pd pdb vdda 0 kakri_fres
 
+* KLU, the sparse solver for this size of matrix (not for .noise, which it breaks)
+.options klu
+
 .control
 save all @m.xdut.xm1_8.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xm1_8.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 save @m.xdut.xm4_8.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xm4_8.msky130_fd_pr__nfet_g5v0d10v5[vdsat]

@@ -43,6 +43,9 @@ xr1 low high vf ibias_fres1 boost boostb pd pdb vdda 0 kakri_fres
 xr2 mid mid vf ibias_fres2 boost boostb pd pdb vdda 0 kakri_fres
 xr3 high low vf ibias_fres3 boost boostb pd pdb vdda 0 kakri_fres
 
+* KLU, the sparse solver for this size of matrix (not for .noise, which it breaks)
+.options klu
+
 .control
 * code 23, then code 23 in boost, then code 63 where VF meets the rail at ss_cold
 set mode = normal

@@ -85,6 +85,9 @@ cw_out out 0 100f
 cw_vin vin 0 60f
 cload out 0 5p
 
+* KLU, the sparse solver for this size of matrix (not for .noise, which it breaks)
+.options klu
+
 .control
 * Loop gain by double injection at the op-amp output: one run with the voltage source,
 * one with the current source, combined as T = (Tv Ti - 1) / (Tv + Ti + 2).

@@ -78,8 +78,11 @@ def noise_lines(code, name):
 def deck(header, netlist, runs, title):
     """One ngspice session: runs is a list of (code, name, lines for that code)."""
     body = [f"* {title}", f".include {header}", f".include {netlist}", f".include {ROOT / 'ip' / 'kakri_analog.spice'}",
-            CIRCUIT.format(dac_sources="\n".join(dac_lines(runs[0][0], ""))),
-            ".control", "let vddl_volts = @vvddl[dc]"]
+            CIRCUIT.format(dac_sources="\n".join(dac_lines(runs[0][0], "")))]
+    # KLU takes a fifth off each operating point, but it breaks .noise
+    if all(lines is not noise_lines for _, _, lines in runs):
+        body.append(".options klu")
+    body += [".control", "let vddl_volts = @vvddl[dc]"]
     for code, name, lines in runs:
         body += lines(code, name)
     body += [".endc", ".end"]

@@ -72,6 +72,34 @@ THD record was shortened (wake runs with bypass, which is not used):
 
 Each of the 24 runs that trims its part runs its own search, about 70 CPU-minutes in all.
 
+## Operating points and the step record
+
+Every AC, noise and transient run starts from an operating point of the whole circuit, and that
+point takes about 2500 Newton iterations: the direct solution never converges, and ngspice falls
+back to gmin stepping. Timed alone on one search sweep at tt (`ngspice -b` on the trim bench's own
+deck, 2026-12-24), the sweep took 15.4 s with the default solver and 12.4 s with KLU, of which some
+4 s is reading the kit. The cutoff was 4085.0113 Hz either way. None of these cut the iterations:
+`.nodeset` of every node from the operating point of the neighbouring trim entry, itl1 = 1000,
+noopiter, gminfactor of 100 or 1000, or source stepping (which failed). KLU is now set in every deck
+without `.noise`: the trim search and the AC sweeps of the trim and step benches, and the loop,
+headroom and fres_dc benches. Their figures at tt are unchanged (`signoff sim` of trim, loop, fres_dc
+and headroom): cutoff 4085.0 Hz, phase margin 76.1 deg, resistor offset 0.577 nA, nonlinearity
+0.146%, boost ratio 1.996.
+
+A shorter step record was tried and is not used. With the step at 110 us and the record ending at
+260 us, the step bench at tt gave 4311.2 Hz against 4290.5 Hz from the 400 us record (0.5% high,
+with Q 0.755 against 0.751), and the same shift at 3.0 V. Refitting the 400 us record of tt cut
+short shows that the fitted Q, and so the cutoff, depends on the record length after the step:
+
+| Record ends at | Step cutoff, fit from 72 us | Q |
+|---|---|---|
+| 400 us | 4290.5 Hz | 0.751 |
+| 350 us | 4299.3 Hz | 0.754 |
+| 310 us | 4327.7 Hz | 0.761 |
+| 280 us | 4407.6 Hz | 0.779 |
+
+The step stays at 160 us with a 400 us record, where 50 us more changes the cutoff by 0.2%.
+
 ## Result
 
 `bash .ci/run` on a clean clone of commit e6792b8 with an empty HOME, alone on this project's
