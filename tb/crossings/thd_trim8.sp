@@ -28,11 +28,13 @@ vdac5 dac_l5 0 0
 
 xdut vin vcm out en clk run_l boost_l dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 bias_ok_l por_l vdda vddl 0 kakri_analog
 
-* The first 2 ms let the filter settle from its operating point; the last 4 ms are the record.
-.options reltol=1e-4 vntol=1e-7
+* The first 1 ms lets the filter settle from its operating point (some 18 of its 56 us time
+* constants); the last 2 ms are the record.
+* KLU, the sparse solver for this size of matrix; set in the transient decks only, as it breaks .noise
+.options reltol=1e-4 vntol=1e-7 klu
 .control
 save v(out) v(vin)
-tran 0.2u 6m 0 0.5u
+tran 0.2u 3m 0 0.5u
 wrdata thd_wave.txt v(out) v(vin)
 .endc
 .end

@@ -1,9 +1,15 @@
 # Runs outside CI
 
 These runs come from `make crossings` (configuration tb/crossings/crossings.toml)
-on commit fd2ca03 and are not part of CI.
+and are not part of CI. The first figures were made on commit fd2ca03 with a 6 ms THD record. The
+second set comes from commit 4d0f2e6 with the crossing decks moved to the thd bench's 3 ms record
+and KLU, on 2026-12-24, with the trimmed entry from `signoff sim signoff/kakri.toml thd --corner tt
+--samples 0` of the same tree.
 
 ## Trim range with the passives high at the fast, hot corner
+
+The second run gives the same entry 13 (code 44, 4023 Hz at the search), 3812.6 Hz at the corner
+and 44.75 dB at 40 kHz, with 3122 Hz at the middle code.
 
 The locked fast corner pairs ff with low passives. With ff transistors and high
 passives at 3.6 V and 105 C the trim search at 27 C and 3.3 V picks entry 13
@@ -16,13 +22,17 @@ needed and suffices.
 The trim search picks entry 7 (code 20) at tt, and the thd bench runs there. At
 tt without mismatch (`signoff sim ... --samples 0`):
 
-| Trim entry | Code | THD |
-|---|---|---|
-| 6 | 17 | 51.1 dB |
-| 7 (trimmed, thd bench) | 20 | 57.6 dB |
-| 8 | 23 | 53.8 dB |
+| Trim entry | Code | THD, fd2ca03, 6 ms | THD, 4d0f2e6, 3 ms |
+|---|---|---|---|
+| 6 | 17 | 51.1 dB | 50.6 dB |
+| 7 (trimmed, thd bench) | 20 | 57.6 dB | 54.0 dB |
+| 8 | 23 | 53.8 dB | 51.5 dB |
 
-One entry low costs 6.5 dB. That is the cliff of the `vf` devices at the top of
+In the second run the trimmed entry has lost 3.6 dB against the first. Both the circuit (the JOIN
+step, transmission-gate bypass, own cascodes of the boost legs, the VF rail) and the record length
+changed in between, and no run has separated the two. The mismatch samples gave the same eight
+figures with either record length on commit e6792b8 (design note CI time), which points at the
+circuit. In the first run one entry low cost 6.5 dB, in the second 3.4 dB. That is the cliff of the `vf` devices at the top of
 the swing, which the trimmed S only just clears at tt. The drop one entry high is
 not explained yet: a larger S should help the `vf` devices, so another term
 (the fold's common-mode dependence is a candidate) grows with the current.
