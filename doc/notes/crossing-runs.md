@@ -28,11 +28,11 @@ tt without mismatch (`signoff sim ... --samples 0`):
 | 7 (trimmed, thd bench) | 20 | 57.6 dB | 54.0 dB |
 | 8 | 23 | 53.8 dB | 51.5 dB |
 
-In the second run the trimmed entry has lost 3.6 dB against the first. Both the circuit (the JOIN
-step, transmission-gate bypass, own cascodes of the boost legs, the VF rail) and the record length
-changed in between, and no run has separated the two. The mismatch samples gave the same eight
-figures with either record length on commit e6792b8 (design note CI time), which points at the
-circuit. In the first run one entry low cost 6.5 dB, in the second 3.4 dB. That is the cliff of the `vf` devices at the top of
+In the second run the trimmed entry has lost 3.6 dB against the first. The record length is not
+the cause: the thd bench's own deck of that run, run again by hand with a 6 ms record, gives
+53.966 dB, the same as with 3 ms. So the loss comes from the circuit changes between the two
+commits (transmission-gate bypass and own cascodes of the boost legs, the fold closer to `vdda`,
+the VF rail), and no run has yet separated them. In the first run one entry low cost 6.5 dB, in the second 3.4 dB. That is the cliff of the `vf` devices at the top of
 the swing, which the trimmed S only just clears at tt. The drop one entry high is
 not explained yet: a larger S should help the `vf` devices, so another term
 (the fold's common-mode dependence is a candidate) grows with the current.
