@@ -30,9 +30,13 @@ tt without mismatch (`signoff sim ... --samples 0`):
 
 In the second run the trimmed entry has lost 3.6 dB against the first. The record length is not
 the cause: the thd bench's own deck of that run, run again by hand with a 6 ms record, gives
-53.966 dB, the same as with 3 ms. So the loss comes from the circuit changes between the two
-commits (transmission-gate bypass and own cascodes of the boost legs, the fold closer to `vdda`,
-the VF rail), and no run has yet separated them. In the first run one entry low cost 6.5 dB, in the second 3.4 dB. That is the cliff of the `vf` devices at the top of
+53.966 dB, the same as with 3 ms. The same deck with only `kakri_fres` put back to its netlist of fd2ca03
+gives 57.590 dB, so the loss lies in the resistor's change between the two commits: the fold held
+0.25 to 0.3 V below `vdda` by one wide folded source (20/20 in place of two 6/20 in series), the
+transmission-gate bypass, and the boost legs' own cascodes. With the fold that close to `vdda` the
+folded source and its copy work with little Vsd, so a difference between x and y that moves with
+the signal moves the copied current too. That is the first candidate, but no run has separated
+the three changes yet. In the first run one entry low cost 6.5 dB, in the second 3.4 dB. That is the cliff of the `vf` devices at the top of
 the swing, which the trimmed S only just clears at tt. The drop one entry high is
 not explained yet: a larger S should help the `vf` devices, so another term
 (the fold's common-mode dependence is a candidate) grows with the current.
