@@ -89,6 +89,12 @@ the pinned Python packages of `requirements.txt` and, from Debian's packages,
 any of ngspice, Icarus Verilog, Yosys, Magic, Netgen and KLayout that is
 missing; a tool still missing after that fails the run). `make test` took 83 minutes on this project's 8-core machine in the sign-off run quoted above (the `spec` check 74 minutes, the planted fault 7.5 minutes), against an aim of 20 minutes; a 2-core machine would need about five hours. The aim is missed and stands as `ci_time` in `signoff/pending` (design note *CI time*).
 
+`make` on commit 893784e, with `JOBS=3` on this machine while other simulations shared it, ran all
+thirteen benches at tt in 1112 s and ended with the rows missed (step_agreement, and the stretch
+row settling_stretch); the step bench exited 1 for its missed row. The wake bench alone takes about
+15 minutes, so `make` cannot finish within its 10-minute aim on 8 cores, and `make_time` stands in
+`signoff/pending`.
+
 The project needs these tools on the path: ngspice (45, with XSPICE and its
 Icarus co-simulation library), Icarus Verilog, Yosys, GNU make, Python 3.11
 with the packages in `requirements.txt`, the sky130A PDK under `$PDK_ROOT`,
