@@ -44,7 +44,10 @@ add("* DAC reference, 80 PMOS units on ten input units")
 add("* fast drops 40 units, which doubles every DAC cell. pre drops 21 more, a little")
 add("* over four times, because the short precharge stack reads about 1.5% low.")
 for i in range(10):
-    add(f"xrefn{i+1} pref ibias vss vss {n(1,4)}")
+    add(f"xrefn{i+1} refsink ibias vss vss {n(1,4)}")
+add("* The sinks' drains sit under a cascode with its gate at vdda. Without it they follow")
+add("* pref, and so vfh, and the reference moved 1.6% between the pumped and the static rail.")
+add(f"xrefk pref vdda refsink vss {n(2,1)}")
 for i in range(19):
     add(f"xrefa{i+1} pref pref vfh vfh {p(0.5,4)}")
 for i in range(21):
@@ -57,12 +60,21 @@ add("")
 add("* DAC, fixed 16 units plus dac[5:0], 4.2 nA a unit at tt")
 add("* Units of 0.5/4: small gate area, so pref settles in a few microseconds.")
 for i in range(16):
-    add(f"xfix{i+1} top pref vfh vfh {p(0.5,4)}")
+    add(f"xfix{i+1} dacsum pref vfh vfh {p(0.5,4)}")
 for b in range(6):
     for i in range(2**b):
-        add(f"xb{b}u{i+1} top pref bit{b} vfh {p(0.5,4)}")
+        add(f"xb{b}u{i+1} dacsum pref bit{b} vfh {p(0.5,4)}")
 for b in range(6):
     add(f"xb{b}sw bit{b} dach{b} vfh vfh {p(1,0.5)}")
+add("")
+add("* DAC cascode")
+add("* The units hold about 0.25 V across them whatever vfh is. Straight onto top they saw")
+add("* 0.4 V with vfh released to vdda and 1.8 V with the pump running, and at tt their")
+add("* current differed by 9%, which put VF 60 mV higher in the running part than in every")
+add("* operating point. The cascode is wide, so it costs little of the static cap.")
+add(f"xcas top pcas dacsum vfh {p(8,1)}")
+add(f"xcasd pcas pcas vfh vfh {p(0.5,20)}")
+add(f"xcasi pcas ibias vss vss {n(1,4)}")
 add("")
 add("* VF diodes, exact copies of the resistor stacks")
 add("* The upper stack sits in its own p-well with body at mid. fast shorts the lower")
