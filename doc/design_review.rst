@@ -253,8 +253,10 @@ Boost, Wake-up sequence, CI time).
        at ``vdda`` gives ``vf`` 2.862 V, the running part 2.923 V, so the step cutoff (4290 Hz) is
        5.0% above the AC cutoff (4085 Hz) that the trim search and the AC benches see.
      - biases the trim and every AC bench at tt
-     - not mended yet: the output stage's headroom in ``kakri_vfgen`` with ``vfh`` at ``vdda``
-     - the project row ``step_agreement`` (missed, in ``signoff/pending``; design note *VF rail*)
+     - the cause was the DAC units' output conductance, not the output stage: they saw 0.44 V with
+       ``vfh`` at ``vdda`` and 1.83 V pumped. The units and the reference sinks are now cascoded, and
+       VF moves 1.2 mV from ``vfh`` = 3.30 V to 4.75 V
+     - the project row ``step_agreement`` (0.11% at tt; design note *VF rail*)
    * - 31
      - The gain of a mismatch sample taken from the fitted step's own gain factor reads about 2% low
        when the record ends 130 us after the step, because the factor trades against the free

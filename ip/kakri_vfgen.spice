@@ -55,8 +55,8 @@ xrefn7 refsink ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.2
 xrefn8 refsink ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrefn9 refsink ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrefn10 refsink ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The sinks' drains sit under a cascode with its gate at vdda. Without it they follow
-* pref, and so vfh, and the reference moved 1.6% between the pumped and the static rail.
+* Cascode with its gate at vdda, so the sinks no longer see vfh through pref. Without
+* it the reference moved 1.6% between the released and the pumped rail.
 xrefk pref vdda refsink vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrefa1 pref pref vfh vfh sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrefa2 pref pref vfh vfh sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -230,11 +230,12 @@ xb4sw bit4 dach4 vfh vfh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 
 xb5sw bit5 dach5 vfh vfh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DAC cascode
-* The units hold about 0.25 V across them whatever vfh is. Straight onto top they saw
-* 0.4 V with vfh released to vdda and 1.8 V with the pump running, and at tt their
-* current differed by 9%, which put VF 60 mV higher in the running part than in every
-* operating point. The cascode is wide, so it costs little of the static cap.
+* It holds the units at about 0.2 V whatever vfh is. Straight onto top they saw 0.4 V
+* with vfh released to vdda and 1.8 V with the pump running, and their current, so VF,
+* depended on which state the part was in (9% and 60 mV at tt).
+* 8/1, wide enough to cost under 10 mV of the static cap at code 63
 xcas top pcas dacsum vfh sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 0.5/20 on one input unit, about 1.2 V under vfh
 xcasd pcas pcas vfh vfh sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcasi pcas ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -37,7 +37,10 @@ handles as follows:
   fitted gain step, which reads about 2% low on a short record (design note *CI time*). The
   committed `wake_mismatch` bench reads the gain from the fitted final level instead; run on that
   sign-off run's own eight records it gives 0.990 to 1.008, and `signoff sim signoff/kakri.toml wake_mismatch --samples 8` of the committed tree gives the same eight figures (ready error 0.33 to 4.86 mV, both rows met); that is the figure in the table.
-- `step_agreement` missed (5.0% at tt) and now stands in `signoff/pending` (design note *VF rail*).
+- `step_agreement` missed (5.0% at tt). The VF generator's DAC is now cascoded, so VF no longer
+  follows `vfh`, and `signoff sim signoff/kakri.toml step --corner tt` of the committed tree gives
+  0.11% (4038 Hz against 4033.6 Hz). The other figures of that change are in design note *VF rail*;
+  the table below still holds the sign-off run's figures.
 - `ready_error_mismatch` stood in `signoff/pending` but was met, so that row was removed.
 
 With those changes the same figures give SIGNOFF OPEN; the committed tree has not had a whole

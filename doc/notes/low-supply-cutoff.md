@@ -51,3 +51,8 @@ against 2890 Hz and 3405 Hz before. The runs at 27 C and at ff were not made out
 Note that the AC cutoff of the same runs (2896 Hz and 3415 Hz) is that of the released state with the
 clock stopped, so the step bench's agreement with AC is judged at tt, 3.3 V only, where VF is under the
 static cap.
+
+Those figures include about 5% that the running part gained over the trim at tt, because the VF
+generator's DAC current followed `vfh`. With the DAC cascoded (design note VF rail) the step bench
+gives 3847.8 Hz at tt and 3788.8 Hz at ss with the passives high at 3.0 V and 105 C, and 4007.9 Hz
+and 3985.1 Hz at 27 C, each from `signoff sim signoff/kakri.toml step` at that corner.

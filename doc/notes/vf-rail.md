@@ -64,16 +64,52 @@ At code 63 the VF precharge takes 15.5 to 16.2 us from `en` in the pump bench, o
 
 **Driver leakage.** The plate drivers at 0.15 um drew 1.3 uA from `vddl` with the clock stopped at ff, 105 C. At 0.5 um they leak 0.3 nA.
 
-## The static cap at typical
+## VF against vfh
 
-The sign-off run of 2026-12-24 that the README quotes gives `step_agreement` 5.0% at tt against
-3%: the step fit with the pump running gives 4290 Hz where the AC sweep with the clock stopped
-gives 4085 Hz, at the same trim entry (7, code 20). An operating point of that run's trimmed deck
-with `v(xdut.vf)` printed gives vf 2.862 V with vfh released to vdda (3.30 V), while the step run
-holds vf at 2.923 V between 100 and 160 us. So at tt the static VF does not fit under its cap as
-the architecture assumed: the AC benches (trim, noise, loop, thd) judge a part whose resistors are
-larger than those of the running part, and the trim search picks its code for that state. The
-running part's cutoff stays within 3600 to 4400 Hz (4290 Hz at 3.3 V, 4223 Hz at 3.0 V and 27 C,
-3994 Hz at 3.0 V and 105 C, all at tt), but `step_agreement` misses and stands in
-`signoff/pending`. No attempt has been made yet; the output stage's headroom in `kakri_vfgen` with
-vfh at vdda is the next place to look.
+The sign-off run of 2026-12-24 that the README quotes gave `step_agreement` 5.0% at tt against 3%. The step fit with the pump running gave 4290 Hz where the AC sweep with the clock stopped gave 4085 Hz at the same trim entry (7, code 20). An operating point of that run's trimmed deck gave `vf` 2.862 V with `vfh` released to `vdda` (3.30 V), while the step run held `vf` at 2.923 V. The AC benches (trim, noise, loop, thd) therefore judged a part whose resistors were about 5% larger than those of the running part, and the trim search chose its code for that state.
+
+### Cause
+
+This was not the output stage running out of headroom. A scratch operating point of `kakri_vfgen` with its bias at tt, code 20, and `vfh` forced from 3.30 V to 4.75 V shows VF rising smoothly by about 40 mV per volt of `vfh`, with the output device 0.34 V clear of saturation at 3.30 V. The DAC current into the diode stacks rose 9.7% over that range (155 nA to 170 nA). The DAC units (PMOS 0.5/4 in weak inversion) drove `top` directly, so their drain-source voltage was `vfh` - VF, 0.44 V with the rail released and 1.83 V with the pump running, and their output conductance took about 8% of the change. The NMOS sinks of the DAC reference took the other 1.6%, because their drains sit at `pref`, one VSG under `vfh`. VF moves by about S/2 times the relative change in current, so 9.7% gave the 60 mV.
+
+### Fix
+
+Both mirrors now hold their own drain voltage whatever `vfh` is:
+
+| Device | Size | Function |
+|---|---|---|
+| xcas | PMOS 8/1 | cascode between the DAC units (`dacsum`) and `top` |
+| xcasd, xcasi | PMOS 0.5/20 diode on one 1/4 input unit (34 nA) | cascode gate `pcas`, about 1.2 V under `vfh` |
+| xrefk | NMOS 2/1, gate at `vdda` | cascode over the ten reference sinks |
+
+The units now see about 0.2 V, which keeps them in saturation in weak inversion, and the wide cascode takes little of the static headroom. In the scratch sweep VF at code 20 moves by 1.2 mV from `vfh` = 3.30 V to 4.75 V (2.8465 V to 2.8453 V), against 59 mV before. The units run at a lower drain voltage than before in both states, so VF at a given code comes out 15 mV lower with the rail released and about 75 mV lower with the pump running. The trim search absorbs this, and it still picks entry 7 at tt. The cost to the static cap at code 63 is 6 mV at tt and 9 mV at ss_cold (headroom bench, 3.2447 V and 2.9350 V against 3.2503 V and 2.9438 V).
+
+Note that the running part now runs at the cutoff that the trim chose, where before it ran about 5% fast at tt. That 5% had also raised the step bench's cutoff at 3.0 V, so `cutoff_low_supply` falls by a few percent at every corner while staying within its limits (table below).
+
+### Results
+
+Each figure comes from `signoff sim signoff/kakri.toml BENCH --corner CORNER --samples 0` on the committed generator, with the conditions given (the step bench at tt also runs its `at` points of 3.0 V, 27 C and 105 C). The column Before gives the sign-off run that the README quotes, the section Results above, or for the headroom bench the same command on the generator without the cascodes.
+
+| Bench and conditions | Figure | Before |
+|---|---|---|
+| step, tt, 3.3 V, 27 C | step cutoff 4038.0 Hz, AC cutoff 4033.6 Hz, `step_agreement` 0.11% | 4290 Hz, 4085 Hz, 5.0% |
+| step, tt, 3.0 V, 27 C | 4007.9 Hz, VF generator margin 1577 mV, drain margin 754 mV | 4223 Hz |
+| step, tt, 3.0 V, 105 C | 3847.8 Hz, 1237 mV, 355 mV | 3994 Hz, 1167 mV, 304 mV |
+| step, ss_cold process and passives, 3.0 V, 105 C | 3788.8 Hz, 787 mV, 168 mV (entry 12, code 39) | 3895 Hz, 726 mV, 121 mV |
+| step, ss_cold process and passives, 3.0 V, 27 C | 3985.1 Hz, 1202 mV, 630 mV | 4166 Hz |
+| step, ff_hot process and passives, 3.0 V, 27 C | 4031.2 Hz, 1922 mV, 835 mV (entry 1, code 6) | 4080 Hz |
+| step, ff_hot process and passives, 3.0 V, 105 C | 3883.5 Hz, 1640 mV, 499 mV | 3879 Hz |
+| trim, ss_cold | 4097.6 Hz, entry 12, 43.83 dB at 40 kHz | 4156 Hz, 43.5 dB |
+| trim, tt | 4033.6 Hz, entry 7, 44.6 dB at 40 kHz, 4201.5 Hz at the middle code | 4085 Hz, 44.2 dB, 4249 Hz |
+| startup, tt | start 9.93 us, VF precharge 11.56 us | 9.9 us, 12.4 us |
+| pump, tt, 27 C | `vfh` at most 4.781 V, VF at code 63 3.451 V, precharge 12.06 us | 4.775 V, 3.524 V |
+| pump, tt, -40 C and 105 C | `vfh` at most 4.806 V and 4.763 V | |
+| pump, ff_hot, -40 C and 105 C | `vfh` at most 5.235 V and 5.171 V | 5.23 V, 5.17 V |
+| headroom, tt | VF 2.8969 V at code 23, 3.2447 V at code 63 | 2.9116 V, 3.2503 V |
+| headroom, ss_cold | 2.6485 V, 2.9350 V | 2.6637 V, 2.9438 V |
+| headroom, ff_hot | 3.3615 V, 3.5550 V | 3.3694 V, 3.5593 V |
+| noise, ff_hot | 143.2 uVrms (entry 1) | 143.1 uVrms |
+
+In the step run at tt, `vf` holds 2.8453 V from 100 to 160 us, within 1.2 mV of the scratch operating point, and the precharge peaks near 2.93 V about 9 us after `en` before it settles. `out` dips to about 1.14 V at tt and 1.12 V at ss_cold while the op-amp wakes up, as it did before (design note Op-amp and level shifters), and is back at `vcm` long before `run`. The VF precharge keeps its overshoot of about 4% and its slow decay (section Open points). A scratch copy of the pump bench at ff_hot and 105 C with the `vf` waveform saved, run once with each generator, gives 18.8 us with the cascode against 18.2 us without, with the same shape.
+
+This is the first attempt on `step_agreement`, and it meets the row at tt.
