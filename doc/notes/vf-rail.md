@@ -109,6 +109,8 @@ Each figure comes from `signoff sim signoff/kakri.toml BENCH --corner CORNER --s
 | headroom, ss_cold | 2.6485 V, 2.9350 V | 2.6637 V, 2.9438 V |
 | headroom, ff_hot | 3.3615 V, 3.5550 V | 3.3694 V, 3.5593 V |
 | noise, ff_hot | 143.2 uVrms (entry 1) | 143.1 uVrms |
+| supply, tt | active current 23.75 uA | 24.1 uA |
+| loop, tt | phase margin 76.1 degrees (boost), 76.9 (normal) | 76.1 degrees |
 
 In the step run at tt, `vf` holds 2.8453 V from 100 to 160 us, within 1.2 mV of the scratch operating point, and the precharge peaks near 2.93 V about 9 us after `en` before it settles. `out` dips to about 1.14 V at tt and 1.12 V at ss_cold while the op-amp wakes up, as it did before (design note Op-amp and level shifters), and is back at `vcm` long before `run`. The VF precharge keeps its overshoot of about 4% and its slow decay (section Open points). A scratch copy of the pump bench at ff_hot and 105 C with the `vf` waveform saved, run once with each generator, gives 18.8 us with the cascode against 18.2 us without, with the same shape.
 
