@@ -116,6 +116,6 @@ Each figure comes from `signoff sim signoff/kakri.toml BENCH --corner CORNER --s
 
 In the step run at tt, `vf` holds 2.8453 V from 100 to 160 us, within 1.2 mV of the scratch operating point, and the precharge peaks near 2.93 V about 9 us after `en` before it settles. `out` dips to about 1.14 V at tt and 1.12 V at ss_cold while the op-amp wakes up, as it did before (design note Op-amp and level shifters), and is back at `vcm` long before `run`. The VF precharge keeps its overshoot of about 4% and its slow decay (section Open points). A scratch copy of the pump bench at ff_hot and 105 C with the `vf` waveform saved, run once with each generator, gives 18.8 us with the cascode against 18.2 us without, with the same shape.
 
-At ff_hot the wake bench settles 9 us later and leaves 4.40 mV after `ready` against 3.97 mV, because the filter there no longer runs faster than its trim. Both rows hold, but the error after `ready` has only 0.6 mV left to its 5 mV limit.
+At ff_hot the wake bench settles 9 us later, as a filter that no longer runs faster than its trim should, and leaves 4.40 mV after `ready` against 3.97 mV. Both rows hold, but the error after `ready` has only 0.6 mV left to its 5 mV limit, and we have not traced that change.
 
 This is the first attempt on `step_agreement`, and it meets the row at tt.
