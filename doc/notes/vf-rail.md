@@ -102,6 +102,8 @@ Each figure comes from `signoff sim signoff/kakri.toml BENCH --corner CORNER --s
 | trim, ss_cold | 4097.6 Hz, entry 12, 43.83 dB at 40 kHz | 4156 Hz, 43.5 dB |
 | trim, tt | 4033.6 Hz, entry 7, 44.6 dB at 40 kHz, 4201.5 Hz at the middle code | 4085 Hz, 44.2 dB, 4249 Hz |
 | startup, tt | start 9.93 us, VF precharge 11.56 us | 9.9 us, 12.4 us |
+| startup, ss_cold | start 10.60 us, VF precharge 10.32 us | 10.6 us, 10.8 us |
+| startup, ff_hot | start 8.76 us, VF precharge 16.10 us | 8.8 us, 13.0 us |
 | pump, tt, 27 C | `vfh` at most 4.781 V, VF at code 63 3.451 V, precharge 12.06 us | 4.775 V, 3.524 V |
 | pump, tt, -40 C and 105 C | `vfh` at most 4.806 V and 4.763 V | |
 | pump, ff_hot, -40 C and 105 C | `vfh` at most 5.235 V and 5.171 V | 5.23 V, 5.17 V |
@@ -114,7 +116,7 @@ Each figure comes from `signoff sim signoff/kakri.toml BENCH --corner CORNER --s
 | wake, tt | settling 172.5 us, error after `ready` 1.30 mV, excursion 0.272 V, gain 0.9968 | 172.5 us, 1.75 mV, 0.27 V, 0.998 |
 | wake, ff_hot | settling 200.9 us, error after `ready` 4.40 mV, excursion 0.277 V, gain 0.9964 | 191.5 us, 3.97 mV, 0.28 V, 0.997 |
 
-In the step run at tt, `vf` holds 2.8453 V from 100 to 160 us, within 1.2 mV of the scratch operating point, and the precharge peaks near 2.93 V about 9 us after `en` before it settles. `out` dips to about 1.14 V at tt and 1.12 V at ss_cold while the op-amp wakes up, as it did before (design note Op-amp and level shifters), and is back at `vcm` long before `run`. The VF precharge keeps its overshoot of about 4% and its slow decay (section Open points). A scratch copy of the pump bench at ff_hot and 105 C with the `vf` waveform saved, run once with each generator, gives 18.8 us with the cascode against 18.2 us without, with the same shape.
+In the step run at tt, `vf` holds 2.8453 V from 100 to 160 us, within 1.2 mV of the scratch operating point, and the precharge peaks near 2.93 V about 9 us after `en` before it settles. `out` dips to about 1.14 V at tt and 1.12 V at ss_cold while the op-amp wakes up, as it did before (design note Op-amp and level shifters), and is back at `vcm` long before `run`. The VF precharge keeps its overshoot of about 4% and its slow decay (section Open points), and at ff_hot in the startup bench (code 23) it now takes 16.1 us against 13.0 us, over the 15 us of the architecture. We have not traced that change. In a scratch operating point at ff and 105 C the precharge level sits 0.7% under the final one at code 20, and neither moves by more than 5 mV with `vfh`. A scratch copy of the pump bench at ff_hot and 105 C with the `vf` waveform saved, run once with each generator, gives 18.8 us with the cascode against 18.2 us without, with the same shape.
 
 At ff_hot the wake bench settles 9 us later, as a filter that no longer runs faster than its trim should, and leaves 4.40 mV after `ready` against 3.97 mV. Both rows hold, but the error after `ready` has only 0.6 mV left to its 5 mV limit, and we have not traced that change.
 
