@@ -16,9 +16,13 @@ P = dict(
     wpr=1.5,                # pb reference diode
     wpc=12, lpc=6,          # pmos cascodes, large for matching
     wnc=6, lnc=6,           # nmos cascodes, large for matching
-    kcn=16, wcn=1,          # vcn stack
-    kcp=3, wcp=1,           # vcp stack
+    kcn=8, wcn=3,           # vcn stack, 1 uA
+    kcp=3, wcp=6,           # vcp stack, 1 uA
     kbq=3, wne=1,
+    wbs=6,                  # vcp sink, 1 uA, so the cascode gates charge within JOIN
+    wbf=3,                  # vcf sink, 0.5 uA
+    wsa=1, lsa=2,           # fold start-up sense
+    wsm=1, lsm=1,           # fold start-up mirror, 1:2
 )
 
 
@@ -146,6 +150,12 @@ for k, x, far in (("1", "x1", "n2"), ("4", "x4", "n1")):
     L.append(mos(f"xg{k}x", f"g{k}", "vcfx", x, "vdda", 'p', P['wcg'], P['lcg']))
     L += boost_gate(f"g{k}", f"g{k}x", 'p')
     L += boost_gate(f"q{k}", f"q{k}x", 'n')
+    L.append(f"* start-up pull-down of g{k}")
+    L.append(mos(f"xu{k}p", f"u{k}", "pd", "vdda", "vdda", 'p', P['wsa'], P['lsa']))
+    L.append(mos(f"xu{k}s", f"k{k}", x, f"u{k}", "vdda", 'p', P['wsa'], P['lsa']))
+    L.append(mos(f"xu{k}d", f"k{k}", f"k{k}", "vss", "vss", 'n', P['wsm'], P['lsm']))
+    L.append(mos(f"xu{k}o", f"g{k}", f"k{k}", "vss", "vss", 'n', 2 * P['wsm'], P['lsm']))
+    L.append(mos(f"xu{k}z", f"k{k}", "pd", "vss", "vss", 'n', 1, 0.5))
     L.append("")
 
 L.append("* ibias diode, and the gate of the boost legs of the fold sinks")
@@ -162,15 +172,15 @@ L.append("* vcf, for the fold common gates and copy cascodes")
 L.append("* One diode drop below vdda, less the common gate's own, sets x1 and x4. The")
 L.append("* difference grows when hot, where the fold current and VF (3.45 V at ss, 3.0 V)")
 L.append("* are largest.")
-L.append(mos("xcf", "vcf", "vcf", "vdda", "vdda", 'p', P['wcf'], P['lcf']))
-lines, _ = stack("bf", "vcf", "ibias", "vss", "vss", P['kbf'], 'n', 1, 20)
+L.append(mos("xcf", "vcf", "vcf", "vdda", "vdda", 'p', P['wcf'] * P['wbf'], P['lcf']))
+lines, _ = stack("bf", "vcf", "ibias", "vss", "vss", P['kbf'], 'n', P['wbf'], 20)
 L += lines
 L.append("* The boost sinks double the current at g1 and g4, so a second common gate joins")
 L.append("* while boosted. x1 and x4 then stay where they are, as the fold copies do.")
 L += boost_gate("vcf", "vcfx", 'p')
 L.append("")
 L.append("* vcp")
-lines, _ = stack("bq", "vcp", "ibias", "vss", "vss", P['kbq'], 'n', 1, 20)
+lines, _ = stack("bq", "vcp", "ibias", "vss", "vss", P['kbq'], 'n', P['wbs'], 20)
 L += lines
 lines, _ = stack("cp", "vcp", "vcp", "vdda", "vdda", P['kcp'], 'p', P['wcp'], 20)
 L += lines
