@@ -16,11 +16,11 @@ P = dict(
     wpr=1.5,                # pb reference diode
     wpc=12, lpc=6,          # pmos cascodes, large for matching
     wnc=6, lnc=6,           # nmos cascodes, large for matching
-    kcn=8, wcn=3,           # vcn stack, 1 uA
-    kcp=3, wcp=6,           # vcp stack, 1 uA
+    kcn=9, wcn=3,           # vcn stack, six times the current of 16 x 1/20 at the same vcn
+    kcp=3, wcp=1,           # vcp stack
     kbq=3, wne=1,
-    wbs=6,                  # vcp sink, 1 uA, so the cascode gates charge within JOIN
-    wbf=3,                  # vcf sink, 0.5 uA
+    nbp=6,                  # parallel vcp and vcn branches, 1 uA at tt
+    nbf=3,                  # parallel vcf branches, 0.5 uA at tt
     wsa=1, lsa=2,           # fold start-up sense
     wsm=1, lsm=1,           # fold start-up mirror, 1:2
 )
@@ -163,8 +163,12 @@ L += dev("xbd", "ibias", "ibias", "vss", "vss", 'n', P['wnd'], P['lnd'], P['ks']
 L += boost_gate("ibias", "ibiasx", 'n')
 L.append("")
 L.append("* vcn")
-lines, _ = stack("bn", "vcn", "vcp", "vdda", "vdda", P['kcp'], 'p', P['wcp'], 20)
-L += lines
+L.append("* The bias branches run at several times the current their voltages need, as")
+L.append("* parallel copies of unit stacks, so vcp, vcn and vcf reach their levels before")
+L.append("* run rises at ss_cold. Wider devices would shift them by their width bin.")
+for j in range(P['nbp']):
+    lines, _ = stack(f"bn{j}", "vcn", "vcp", "vdda", "vdda", P['kcp'], 'p', P['wcp'], 20)
+    L += lines
 lines, _ = stack("cn", "vcn", "vcn", "vss", "vss", P['kcn'], 'n', P['wcn'], 20)
 L += lines
 L.append("")
@@ -172,18 +176,20 @@ L.append("* vcf, for the fold common gates and copy cascodes")
 L.append("* One diode drop below vdda, less the common gate's own, sets x1 and x4. The")
 L.append("* difference grows when hot, where the fold current and VF (3.45 V at ss, 3.0 V)")
 L.append("* are largest.")
-L.append(mos("xcf", "vcf", "vcf", "vdda", "vdda", 'p', P['wcf'] * P['wbf'], P['lcf']))
-lines, _ = stack("bf", "vcf", "ibias", "vss", "vss", P['kbf'], 'n', P['wbf'], 20)
-L += lines
+for j in range(P['nbf']):
+    L.append(mos(f"xcf{j}", "vcf", "vcf", "vdda", "vdda", 'p', P['wcf'], P['lcf']))
+    lines, _ = stack(f"bf{j}", "vcf", "ibias", "vss", "vss", P['kbf'], 'n', 1, 20)
+    L += lines
 L.append("* The boost sinks double the current at g1 and g4, so a second common gate joins")
 L.append("* while boosted. x1 and x4 then stay where they are, as the fold copies do.")
 L += boost_gate("vcf", "vcfx", 'p')
 L.append("")
 L.append("* vcp")
-lines, _ = stack("bq", "vcp", "ibias", "vss", "vss", P['kbq'], 'n', P['wbs'], 20)
-L += lines
-lines, _ = stack("cp", "vcp", "vcp", "vdda", "vdda", P['kcp'], 'p', P['wcp'], 20)
-L += lines
+for j in range(P['nbp']):
+    lines, _ = stack(f"bq{j}", "vcp", "ibias", "vss", "vss", P['kbq'], 'n', 1, 20)
+    L += lines
+    lines, _ = stack(f"cp{j}", "vcp", "vcp", "vdda", "vdda", P['kcp'], 'p', P['wcp'], 20)
+    L += lines
 L.append("")
 L.append("* parking of the boost legs")
 L.append("* The pass switch of a leg group and its parking switch take their gates from one")
