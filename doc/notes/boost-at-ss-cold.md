@@ -49,20 +49,85 @@ against a JOIN of 15 clocks, so JOIN may need about 20 clocks.
 
 ## The changed circuit in the wake bench
 
-The sign-off run of the changed circuit (clean clone, `make test`, 2026-12-24, the run that the
-README quotes) gives at ss_cold: settling 263.9 us, 91.6 mV at the end of BOOST, 44.4 mV after
-`ready` and an excursion of 1.47 V from rest, so the settling, ready_error and wake_excursion rows
-miss there. tt (172.5 us, 1.75 mV) and ff_hot (191.5 us, 3.97 mV) meet them. JOIN measures 15 us at
-every corner.
+The sign-off run of the circuit of attempt 2 (clean clone, `make test`, 2026-12-24) gave at ss_cold:
+settling 263.9 us, 91.6 mV at the end of BOOST, 44.4 mV after `ready` and an excursion of 1.47 V
+from rest. About 8 us after `run` rose, with BOOST on, node A climbed to 1.93 V while `vin` sat at
+1.40 V, and `out` swung the wrong way down to 0.47 V in burst 1 (0.17 V in burst 2). `vf` and `vfh`
+stayed flat through it.
 
-The waveforms of that run (`python3 tb/plot_wake.py` on its ss_cold folder, not committed) show
-that the join no longer kicks the output while the clamps hold, but that about 8 us after `run`
-rises, with BOOST on, node A climbs to 1.93 V while `vin` sits at 1.40 V, and `out` swings the
-wrong way down to 0.47 V in burst 1 (0.17 V in burst 2) and comes back over some 100 us. Only
-then does it head for its level, and it is still 90 mV off when BOOST ends. `vf` and `vfh` stay
-flat through it. The release of the clamps into a boosted filter is therefore still the fault at
-ss_cold. Causes to separate next: the boost-leg ratio at ss_cold (1.85 in the resistor's DC bench,
-1.98 with the leg transmission gates and the lower cascode bias that are not yet in the circuit),
-and the fold's recovery after `boost` rises (16.4 us at ss_cold against a JOIN of 15 clocks).
+## Attempt 3: start-up of the resistor's bias
 
-Recorded attempts on these rows: 2. They stay in `signoff/pending`.
+A scratch copy of the wake deck at ss_cold (trim entry 12, first burst, stop at 150 us) with a
+zero-volt source in series with every resistor terminal showed the cause. At the end of JOIN, R1
+carried 45 nA with 0.25 V across it, where it should carry about 0.6 uA boosted, and every
+resistor sent some 40 nA out of both terminals. Eight microseconds after `run`, R1, R2 and R3 pushed
+0.4, 0.6 and 0.8 uA into node A at once, which is the rise of A. The op-amp was not slewing
+(its internal nodes moved by about 40 mV), and the mirror legs had joined long before. What was
+still moving were the resistor's own bias nodes:
+
+| Node (R1, ss_cold) | Starts at | Level | Reached, after `en` | Charged by |
+|---|---|---|---|---|
+| vcp | vdda | 1.39 V | about 50 us | 0.10 uA sink |
+| vcf | vdda | 1.63 V | about 40 us | 0.10 uA sink |
+| vcn | vss | 1.63 V | about 65 us, rising only once vcp is down | 0.10 uA source |
+| g1, g4 (fold gates) | vdda | 1.77 V | about 58 us | 39 nA sink |
+
+`run` rises 32 us after `en`. With vcn near vss the NMOS cascodes are off, so none of the sinks
+(I3 and I2 out of their gate terminals, I1 and I4 out of the far terminals) conduct, while the
+PMOS copies already deliver I3 and I2. At tt the same nodes were late too, but only by about
+4 us, which the filter absorbed. The fold's 16.4 us recovery after `boost` that the transient of
+one resistor showed was most likely the same slew of g1 rather than the settling of a mirror node. A longer JOIN
+alone would have had to grow to about 50 clocks at ss_cold, beyond the 10 to 20 us that the
+step table allows.
+
+The fix is in `kakri_fres` (design note Floating resistor, section Start-up). The vcp, vcn and
+vcf branches run at six, six and three times their former current, as parallel copies of the
+unit stacks so that vcp and vcf keep their levels exactly. A start-up pull-down, armed while
+boosted, senses a collapsed fold node (x1, x4) and pulls its gate down. JOIN stays at 15 clocks,
+so the sequencer and the architecture's step table are unchanged.
+
+A first version of the pull-down was armed all the time. In the scratch deck it brought every
+bias and mirror node to its level before `run` at ss_cold (vcn within 35 mV), and `out` left
+1.65 V the right way at once (least value after `run` 1.649 V, against 0.478 V before). In the
+wake bench (commit ef817fe) it met the three rows at ss_cold and tt but gave 7.69 mV after
+`ready` at ff_hot, because it fired on the dip of x1 when BOOST ends (design note Floating
+resistor, Design failures). Armed only while boosted, it no longer does.
+
+The wake bench (`signoff sim signoff/kakri.toml wake --corner C --samples 0`, commit e9fe92b)
+now gives:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Trim entry (code) | 6 (17) | 12 (39) | 0 (4) |
+| settle_us (limit 250) | 172.5 | 172.6 | 172.5 |
+| error at the end of BOOST (mV) | 2.07 | 3.69 | 3.57 |
+| error_after_ready_mv (limit 5) | 1.22 | 1.20 | 3.65 |
+| excursion_v (limit 0.5) | 0.273 | 0.276 | 0.278 |
+| gain | 0.9971 | 0.9974 | 0.9966 |
+
+In every burst `out` now leaves 1.65 V in the right direction when `run` rises. Its least value
+in burst 1 after `run` is 1.648 to 1.649 V and node A stays between 1.59 and 1.66 V at all three
+corners. The excursion is the 0.25 V step and its Butterworth overshoot. At ff_hot `out` still
+drifts by about 5 mV over the 100 us after `ready`, as it did before this change.
+
+The fres_dc testbench on the same commit (`signoff sim signoff/kakri.toml fres_dc --corner C`)
+leaves the resistor's DC figures where they were, since vcp and vcf have not moved:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| fres_r_mohm | 0.998 | 0.822 | 0.935 |
+| fres_offset_na | 0.58 | 0.60 | 0.17 |
+| fres_nonlinearity_pct | 0.15 | 0.48 | 0.06 |
+| fres_vf_margin_mv | 860 | 650 | 775 |
+| fres_boost_ratio_low | 1.996 | 1.848 | 2.010 |
+| fres_boost_step_na | 0.0004 | 0.001 | 0.23 |
+| fres_supply_ua | 4.43 | 4.33 | 5.26 |
+
+The supply of one resistor rose by 1.8 uA at tt (2.65 uA in the design note of the floating
+resistor), 5.3 uA for the three. The boost ratio at ss_cold with both terminals at 2.05 V is
+still 1.85. It did not stand in the way of the wake rows, and the transmission-gate leg switches
+of the lost prototype were therefore not rebuilt. The supply, noise, thd, loop and step benches
+have not been run on this commit.
+
+Recorded attempts on these rows: 3. They are met at every corner and no longer stand in
+`signoff/pending`.

@@ -18,17 +18,27 @@ The six returned currents take these paths:
 
 A `vf` device drain must stay above VF - VT, which a PMOS diode at vdda - 1.4 V cannot give. The drain of m1 (node x1) is therefore fed by a PMOS source (xf1, 20/20) whose gate g1 is driven by a common-gate PMOS (xg1, 4/6, gate vcf) and a small sink (xe1, 8 x 1/20, an eighth of ibias, 54 nA at tt). The common gate holds x1 at vcf plus its own gate-source voltage, and the loop sets xf1 to I1 plus the small sink. A copy (xf1c) under a cascode at vcf (xf1cc), less a second equal sink (xe1q), feeds an NMOS diode, whose cascoded copy draws I1 from n2. The loop has only one high-impedance node (g1), so it needs no compensation. A 0.8 V step across the terminals in a scratch transient settled without ringing on g1 at every corner (first circuit, not repeated after the changes below).
 
-The fold is sized for the case that the pumped VF rail is for: ss, 105 C, 3.0 V with the passives high, where VF reaches 3.45 V. There the `vf` drains need about 2.6 V at the top of the swing, while I1 is four times its typical value (0.3 uA at rest, 0.56 uA at 1.25 V, per leg in BOOST as well). So x1 sits 0.3 V below vdda, and the fold source must carry 0.62 uA in that 0.3 V. vcf comes from one PMOS diode of 1/20 (xcf) on 3 x 1/20 of ibias (0.17 uA), and x1 = vcf + VSG(xg1). The difference of the two gate-source voltages is 0.26 V at tt and 0.31 V at ss, 105 C, so it grows when hot, where the currents grow too. The fold source is a single 20/20, whose Vdsat at 0.62 uA and 105 C is 0.21 V. In that range it runs in weak to moderate inversion, so its gm hardly depends on its width: at ff_hot the fold contributes the same noise with 10/20, 16/20 or 24/20 (scratch copies of the noise bench, below).
+The fold is sized for the case that the pumped VF rail is for: ss, 105 C, 3.0 V with the passives high, where VF reaches 3.45 V. There the `vf` drains need about 2.6 V at the top of the swing, while I1 is four times its typical value (0.3 uA at rest, 0.56 uA at 1.25 V, per leg in BOOST as well). So x1 sits 0.3 V below vdda, and the fold source must carry 0.62 uA in that 0.3 V. vcf comes from a PMOS diode of 1/20 (xcf0) on 3 x 1/20 of ibias (0.17 uA at tt), repeated three times in parallel for speed (section Start-up), and x1 = vcf + VSG(xg1). The difference of the two gate-source voltages is 0.26 V at tt and 0.31 V at ss, 105 C, so it grows when hot, where the currents grow too. The fold source is a single 20/20, whose Vdsat at 0.62 uA and 105 C is 0.21 V. In that range it runs in weak to moderate inversion, so its gm hardly depends on its width: at ff_hot the fold contributes the same noise with 10/20, 16/20 or 24/20 (scratch copies of the noise bench, below).
 
 The copy cascode carries I1 plus the sink, against the sink alone in the common gate. It is therefore twelve times as wide (48/6 against 4/6), so y1 stays at or just below x1 over the swing and the copy keeps its saturation margin. With a copy cascode three times as wide as the common gate, y1 rose 0.1 V above x1 at ss, 105 C with the terminals at 1.25 V and boosted, the copy went into triode and the boosted zero current reached 32 nA.
 
 We chose this over a fixed folded source with a matched sink at the far terminal, which was the first cut. That version needs a source larger than the largest I1 (0.5 uA against 0.3 uA), so the source, the sink and their reference each carry the full fold current with 2 to 4 uS of gm, and their mismatch is the offset. The regulated fold carries only I1 plus the small sink, and its offset is the mismatch of two equal NMOS sinks. In the same decks it gave 16% less output noise at tt, 0.77 uA less supply current and a half to a tenth of the offset.
 
-Every mirror and source is a series stack of 20 um devices, sized for low gm and flicker. The cascodes of the mirrors (12/6 PMOS, 6/6 NMOS) are large because their threshold mismatch sets THD, as described below. vcp comes from a 3-device PMOS diode stack fed from ibias, and vcn from a 16-device NMOS stack fed by a copy of vcp, so there is no bias loop with a zero-current state.
+Every mirror and source is a series stack of 20 um devices, sized for low gm and flicker. The cascodes of the mirrors (12/6 PMOS, 6/6 NMOS) are large because their threshold mismatch sets THD, as described below. vcp comes from a 3-device PMOS diode stack fed from ibias, and vcn from an NMOS diode stack fed by a copy of vcp, so there is no bias loop with a zero-current state. Both run at six times the current that sets their level (section Start-up).
 
 BOOST bypasses the lower four devices of every stack. The switches of the `vf` stacks have their sources at the signal, so they are transmission gates: an NMOS on boost in the stack's p-well and a PMOS of the same size on boostb in an n-well at vdda. The NMOS alone had 0.95 V of gate drive at 2.05 V and 3.0 V, about VT at ss_cold. Every mirror device, fold source, fold sink and fold common gate then gets a parallel boost leg of the same size, so each device carries the same current in both states and no mirror node moves when boost ends. Each leg has its own cascode. With one cascode shared by a device and its leg, the cascode carried twice the current while boosted, and its larger gate-source voltage took the headroom of the PMOS copies into a terminal near 2.05 V. The second common gate (xg1x, gate vcfx) is there for the same reason. The boost sinks double the current at g1, and a single common gate lifted x1 by 38 mV while boosted, which changed the Vds of the fold sources against their copies and left 0.7 nA at tt and 2 nA at ss, 105 C when boost ended.
 
-A boost leg is off in normal mode because its gate is parked at its rail, not because its drain is cut. A cut drain would change the leg's gate charge and move the mirror node after all. Each group of legs has a pass switch to its mirror node and a parking switch to the rail. The pass switch takes its gate from boost (NMOS groups) or boostb (PMOS groups), and the parking switch takes its gate from the same line through a local inverter (park_n, park_p), so the two never conduct together as boost ends. A pair of gate capacitors (xbal1, xbal2, 1.6/8) on the terminals, with their channel on boost, takes up the charge that the bypassed half of m2 and m3 gives back to its gate terminal as boost ends. The bypass switches and the pass switches are off in normal mode. The parking switches are on, but they only hold the gates of devices without current. With pd high, ibias and vcn are pulled to vss, and g1, g4, vcp and vcf to vdda. Every branch from vdda passes a PMOS gated by one of those or by a parked leg gate, so the block is cut even with n1 and n2 clamped at vcm.
+A boost leg is off in normal mode because its gate is parked at its rail, not because its drain is cut. A cut drain would change the leg's gate charge and move the mirror node after all. Each group of legs has a pass switch to its mirror node and a parking switch to the rail. The pass switch takes its gate from boost (NMOS groups) or boostb (PMOS groups), and the parking switch takes its gate from the same line through a local inverter (park_n, park_p), so the two never conduct together as boost ends. A pair of gate capacitors (xbal1, xbal2, 1.6/8) on the terminals, with their channel on boost, takes up the charge that the bypassed half of m2 and m3 gives back to its gate terminal as boost ends. The bypass switches and the pass switches are off in normal mode. The parking switches are on, but they only hold the gates of devices without current. With pd high, ibias and vcn are pulled to vss, and g1, g4, vcp and vcf to vdda. Every branch from vdda passes a PMOS gated by one of those, by a parked leg gate or by pd itself (the start-up pull-downs below), so the block is cut even with n1 and n2 clamped at vcm.
+
+## Start-up
+
+Every wake-up starts from power-down, where vcp, vcf, g1 and g4 sit at vdda and vcn at vss. These are gate nodes of many large devices: vcp drives 12 PMOS cascodes of 12/6, vcn 16 NMOS cascodes of 6/6, and g1 the two 20/20 fold sources and, once boosted, their two legs (1,600 um2 of gate). The resistor carries no correct current until all of them have reached their levels, and the sinks in particular need vcn, which only starts to rise once vcp has come down.
+
+The bias branches therefore run at six times (vcp, vcn) and three times (vcf) the current of a single unit stack. They are parallel copies of the unit stacks rather than wider devices, because the kit bins its models by width and a 3 or 6 um device shifted vcp by 0.1 V and vcf by 0.08 V, which would take the fold's margin at ss, 105 C. The vcn stack is 9 x 3/20, the density of the former 16 x 1/20 at six times its current. It gives vcn within 15 mV of the former stack at tt and within 20 mV at ss_cold (scratch wake decks, below). The three branches draw 1.8 uA more per resistor at tt (fres_supply_ua 4.43 uA against 2.65 uA).
+
+The fold gate g1 has a start-up pull-down of its own. Its only regular sink is the eighth of ibias in xe1, which takes some 40 us to slew g1 across 1.2 V of gate load at ss_cold. A PMOS (xu1s, 1/2, source at vdda through xu1p on boostb) senses x1, and an NMOS mirror (xu1d, xu1o, 1:2) pulls g1 down while x1 is more than a threshold below vdda. It is armed only while boosted, and its mirror gate is held at vss by park_n otherwise. Boost rises at the start of JOIN, so g1 and its leg come down within a few microseconds of the join, while the clamps still hold the terminals. In operation x1 sits 0.3 V below vdda and the sense device is off, but at ff_hot that is only about 0.15 V inside its threshold (next paragraph). g4 has the same circuit on x4.
+
+Armed all the time, the pull-down leaked 59 pA into g1 at ff_hot (operating point of the fres_dc testbench), which reaches n2 through the copy as the same 59 pA. Worse, it fired on the small dip of x1 when boost ends, and its mirror gate then let go slowly: in a scratch copy of the wake deck at ff_hot (first burst, 330 us) `out` rose by 7 mV in the 30 us after BOOST and took some 100 us to come back, and the wake bench gave 7.7 mV of error after `ready` at ff_hot. The same deck without the pull-down showed no such bump.
 
 ## Operating point
 
@@ -131,6 +141,8 @@ The fold sinks carry half the current of the previous 4 x 1/20 (5.3% each at ff_
 **Noise of the fixed folded source.** With single 20 um mirror devices and a 0.6 uA fold the scratch MFB .noise gave 270 uVrms at tt, half of it from the reference NMOS of the fold. Longer series stacks and a 0.5 uA fold brought it to 128 uVrms, and the regulated fold to 110 uVrms.
 
 **NMOS mirrors at the edge of saturation.** With a 6-device vcn stack the NMOS mirror stacks had 0.49 V across them against 0.67 V of overdrive at tt, held equal only by their cascodes. A 16-device stack raised vcn to 1.93 V, which leaves 0.82 V.
+
+**Slow start of the bias and the fold.** With unit bias branches (0.17 uA at tt) and no start-up pull-down, vcn reached its level only some 65 us after `en` at ss_cold and g1 about 58 us after it, while `run` rises 32 us after `en`. In the wake testbench the clamps then released a filter whose NMOS sinks and fold copies were still off, so every resistor pushed the current of its PMOS copies into both terminals and node A rose to 1.93 V (design note Boost at ss_cold). At tt the fold came up 4 us after `run`. With the bias branches and the pull-down above, the wake testbench meets its settling, ready-error and excursion rows at tt, ss_cold and ff_hot (design note Boost at ss_cold).
 
 **Output kick at the end of BOOST.** With the first boost scheme every stack current halved when boost fell, and the mirror nodes (d2, d3, h2, h3, g1, g4, q1, q4) had to move by 0.05 to 0.3 V to follow. While a mirror node settles, its copies keep part of the old current, and the NMOS sinks, two mirrors deep, lag more than the PMOS sources. Each terminal therefore lost about 136 fC in the 5 us after the edge (scratch transient of one kakri_fres with both terminals held at 1.65 V, tt). At node B that is 7 mV at `out`, which then decays with the filter's own time constant. The wake testbench at tt gave +7.2 mV at 170 us after `en`, 7.3 mV at the rise of `ready` and 224 us of settling. Shaping the edge cannot help, because the lag charge is the node capacitance times its voltage step whatever the edge rate. The boost legs with parked gates now keep every mirror node in place, and the balance capacitors take up the rest, which leaves about 0.2 mV in the scratch MFB transient at tt. A first version drove the pass switches from boost and the parking switches from boostb. The up-shifter raises boostb about 1.5 ns before it lowers boost (scratch transient at tt), so both switches of every NMOS group conducted together and drained its mirror node toward vss, which gave -12 mV in the wake testbench at tt. The parking switches now take their gate through a local inverter from the same line as their pass switch.
 
