@@ -266,3 +266,20 @@ Boost, Wake-up sequence, CI time).
      - ``test_one_burst_gain_from_the_fitted_step`` in tests/test_benches.py, and the refits of the
        step bench's record in the design note *CI time*
 
+   * - 32
+     - At ss_cold the resistor's cascode and fold biases (vcp, vcf, vcn, the fold gates) reached their
+       levels 40 to 65 us after ``en``, while ``run`` rises 32 us after it. The clamps then let go of a
+       filter whose sinks were still off, node A rose to 1.93 V and ``out`` swung the wrong way to
+       0.47 V, which set the settling, ready-error and excursion misses there.
+     - blocks settling, ready_error and wake_excursion at ss_cold
+     - bias branches at six (vcp, vcn) and three (vcf) times their current as parallel unit stacks, and
+       a fold start-up pull-down armed only while ``boost`` is high (armed always, it fired as BOOST
+       ended and gave 7.7 mV after ``ready`` at ff_hot)
+     - ``wake`` at every corner (design note *Boosted settling at ss_cold*, attempt 3)
+   * - 33
+     - The resistor's change that held the fold 0.25 to 0.3 V below ``vdda`` (with the transmission-gate
+       bypass and the boost legs' own cascodes) cost 3.6 dB of THD at tt without mismatch: 54.0 dB
+       against 57.6 dB with the resistor before it, in the same deck.
+     - margin on the THD row (worst of eight samples 49.45 dB against 46)
+     - not mended yet; the folded source and its copy working with little Vsd is the first candidate
+     - ``thd`` with eight samples at tt, and ``make crossings`` (design note *Runs outside CI*)

@@ -142,7 +142,7 @@ The fold sinks carry half the current of the previous 4 x 1/20 (5.3% each at ff_
 
 **NMOS mirrors at the edge of saturation.** With a 6-device vcn stack the NMOS mirror stacks had 0.49 V across them against 0.67 V of overdrive at tt, held equal only by their cascodes. A 16-device stack raised vcn to 1.93 V, which leaves 0.82 V.
 
-**Slow start of the bias and the fold.** With unit bias branches (0.17 uA at tt) and no start-up pull-down, vcn reached its level only some 65 us after `en` at ss_cold and g1 about 58 us after it, while `run` rises 32 us after `en`. In the wake testbench the clamps then released a filter whose NMOS sinks and fold copies were still off, so every resistor pushed the current of its PMOS copies into both terminals and node A rose to 1.93 V (design note Boost at ss_cold). At tt the fold came up 4 us after `run`. With the bias branches and the pull-down above, the wake testbench meets its settling, ready-error and excursion rows at tt, ss_cold and ff_hot (design note Boost at ss_cold).
+**Slow start of the bias and the fold.** With unit bias branches (0.17 uA at tt) and no start-up pull-down, vcn reached its level only some 65 us after `en` at ss_cold and g1 about 58 us after it, while `run` rises 32 us after `en`. In the wake testbench the clamps then released a filter whose NMOS sinks and fold copies were still off, so every resistor pushed the current of its PMOS copies into both terminals and node A rose to 1.93 V (design note Boosted settling at ss_cold). At tt the fold came up 4 us after `run`. With the bias branches and the pull-down above, the wake testbench meets its settling, ready-error and excursion rows at tt, ss_cold and ff_hot (design note Boosted settling at ss_cold).
 
 **Output kick at the end of BOOST.** With the first boost scheme every stack current halved when boost fell, and the mirror nodes (d2, d3, h2, h3, g1, g4, q1, q4) had to move by 0.05 to 0.3 V to follow. While a mirror node settles, its copies keep part of the old current, and the NMOS sinks, two mirrors deep, lag more than the PMOS sources. Each terminal therefore lost about 136 fC in the 5 us after the edge (scratch transient of one kakri_fres with both terminals held at 1.65 V, tt). At node B that is 7 mV at `out`, which then decays with the filter's own time constant. The wake testbench at tt gave +7.2 mV at 170 us after `en`, 7.3 mV at the rise of `ready` and 224 us of settling. Shaping the edge cannot help, because the lag charge is the node capacitance times its voltage step whatever the edge rate. The boost legs with parked gates now keep every mirror node in place, and the balance capacitors take up the rest, which leaves about 0.2 mV in the scratch MFB transient at tt. A first version drove the pass switches from boost and the parking switches from boostb. The up-shifter raises boostb about 1.5 ns before it lowers boost (scratch transient at tt), so both switches of every NMOS group conducted together and drained its mirror node toward vss, which gave -12 mV in the wake testbench at tt. The parking switches now take their gate through a local inverter from the same line as their pass switch.
 
