@@ -131,3 +131,13 @@ have not been run on this commit.
 
 Recorded attempts on these rows: 3. They are met at every corner and no longer stand in
 `signoff/pending`.
+
+## Mismatch samples after attempt 3
+
+In the sign-off run of commit c26f0f7 the wake_mismatch bench gives an output error after `ready`
+of 1.11, 0.81, 0.78, 2.97, 5.99, 1.54, 3.10 and 0.50 mV on the eight samples at tt, so sample 5 misses
+the 5 mV row. Its `out` is 1.899 V as BOOST ends at 172 us, 1.906 V at `ready` and 1.913 V at 280 us,
+still rising: a tail much slower than the filter's own response. In the nominal wake runs `vf` rises
+by about 20 mV within 20 us of the end of BOOST at every corner. With a sample's offset currents that
+step is the first candidate for the tail, and has not been checked. The row stands in
+`signoff/pending`; no attempt yet on this circuit.

@@ -114,3 +114,11 @@ them next:
 - seven step runs of 400 us: a record that ends 150 us after the step, once the fit is shown to
   hold its cutoff on it;
 - the planted fault runs after every other check and reruns the loop bench at three corners.
+
+## Result with KLU in every deck without .noise
+
+`bash .ci/run` on a clean clone of commit c26f0f7 with an empty HOME, on this project's 8-core
+machine (shared for its first 15 minutes with one THD run), took 2922 s: the Python tests 57 s, the
+`spec` check 2748 s and the planted fault 113 s. The circuit grew in the same commit (faster bias
+branches in `kakri_fres`, cascodes in `kakri_vfgen`), so the gain cannot be split between KLU and the
+machine's load. The 20-minute aim is still missed.

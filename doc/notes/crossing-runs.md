@@ -40,3 +40,14 @@ the three changes yet. In the first run one entry low cost 6.5 dB, in the second
 the swing, which the trimmed S only just clears at tt. The drop one entry high is
 not explained yet: a larger S should help the `vf` devices, so another term
 (the fold's common-mode dependence is a candidate) grows with the current.
+
+## THD of the mismatch samples after the bias and DAC changes
+
+In the sign-off run of commit c26f0f7 the eight mismatch samples at tt give 51.3, 56.1, 52.6, 44.2,
+53.6, 54.2, 54.3 and 50.5 dB, so sample 4 misses the 46 dB row. The nominal part of the same circuit
+gives 54.4 dB (`signoff sim signoff/kakri.toml thd --corner tt --samples 0` of commit a191999, whose
+netlists equal those of c26f0f7), against 54.0 dB before the changes. The new devices in `kakri_fres`
+and `kakri_vfgen` shift the sequence of mismatch draws, so these eight samples are other dies than
+those of the earlier run (worst 49.45 dB). The row stands in `signoff/pending`. Recorded attempts on
+it: none yet. The spread of 12 dB over eight samples at a nominal 54 dB says that the trimmed S sits
+close to the cliff of the `vf` devices, which the fold change above made worse.
