@@ -66,7 +66,7 @@ At code 63 the VF precharge takes 15.5 to 16.2 us from `en` in the pump bench, o
 
 ## VF against vfh
 
-The sign-off run of 2026-12-24 that the README quotes gave `step_agreement` 5.0% at tt against 3%. The step fit with the pump running gave 4290 Hz where the AC sweep with the clock stopped gave 4085 Hz at the same trim entry (7, code 20). An operating point of that run's trimmed deck gave `vf` 2.862 V with `vfh` released to `vdda` (3.30 V), while the step run held `vf` at 2.923 V. The AC benches (trim, noise, loop, thd) therefore judged a part whose resistors were about 5% larger than those of the running part, and the trim search chose its code for that state.
+The sign-off run of commit e6792b8 gave `step_agreement` 5.0% at tt against 3%. The step fit with the pump running gave 4290 Hz where the AC sweep with the clock stopped gave 4085 Hz at the same trim entry (7, code 20). An operating point of that run's trimmed deck gave `vf` 2.862 V with `vfh` released to `vdda` (3.30 V), while the step run held `vf` at 2.923 V. The AC benches (trim, noise, loop, thd) therefore judged a part whose resistors were about 5% larger than those of the running part, and the trim search chose its code for that state.
 
 ### Cause
 
