@@ -125,9 +125,12 @@ leaves the resistor's DC figures where they were, since vcp and vcf have not mov
 
 The supply of one resistor rose by 1.8 uA at tt (2.65 uA in the design note of the floating
 resistor), 5.3 uA for the three. The boost ratio at ss_cold with both terminals at 2.05 V is
-still 1.85. It did not stand in the way of the wake rows, and the transmission-gate leg switches
-of the lost prototype were therefore not rebuilt. The supply, noise, thd, loop and step benches
-have not been run on this commit.
+still 1.85. It did not stand in the way of the wake rows, so transmission gates in the legs' gate
+switches, which raised it to about 1.98 in a trial circuit, were not added. The supply, noise, thd,
+loop and step benches were not run on this commit alone. The sign-off run of commit c26f0f7, which
+adds the cascoded VF generator (design note VF rail), gives settling 172.5, 172.7 and 172.5 us, an
+error after `ready` of 1.25, 0.74 and 4.08 mV, and an excursion of 0.27, 0.27 and 0.28 V at tt,
+ss_cold and ff_hot, and an active current of 29.1 uA at tt.
 
 Recorded attempts on these rows: 3. They are met at every corner and no longer stand in
 `signoff/pending`.
