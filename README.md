@@ -32,8 +32,9 @@ Figures from the sign-off run of commit c26f0f7 (`bash .ci/run` in a clean clone
 2026-12-24), every one from the schematic netlists in ngspice with all blocks on transistors (no
 layout is extracted yet). That run ended SIGNOFF FAIL: besides the rows of parts not built yet, THD
 missed on one of the eight mismatch samples and the output error after `ready` on another. Both
-rows now stand in `signoff/pending` with their figures, so the same figures give SIGNOFF OPEN; the
-only change after that run is that list and the documents. Noise is an estimate from `.noise`. The
+rows now stand in `signoff/pending` with their figures. The same `bash .ci/run` on commit d62c66a,
+which differs from c26f0f7 only in that list and the documents, ended SIGNOFF OPEN with exactly the
+same figures (equal `values.csv`). Noise is an estimate from `.noise`. The
 corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives high) and ff_hot (ff, 3.6 V,
 105 C, passives low); a blank cell is a corner where the row is not run.
 
@@ -85,7 +86,7 @@ compensation fault (`tests/faults/opamp_compensation.patch`) is caught by the st
 `make test` is the test command that CI runs (`.ci/run`, which first installs
 the pinned Python packages of `requirements.txt` and, from Debian's packages,
 any of ngspice, Icarus Verilog, Yosys, Magic, Netgen and KLayout that is
-missing; a tool still missing after that fails the run). `bash .ci/run` took 49 minutes on this project's 8-core machine in the sign-off run quoted above (`make test`: the Python tests 1 minute, the `spec` check 46 minutes, the planted fault 2 minutes), against an aim of 20 minutes; a 2-core machine would need about three hours. The aim is missed and stands as `ci_time` in `signoff/pending` (design note *CI time*).
+missing; a tool still missing after that fails the run). `make test` took 2321 s (39 minutes) on this project's 8-core machine in the run of d62c66a, with nothing else running (the Python tests 1 minute, the `spec` check 36 minutes, the planted fault 2 minutes), against an aim of 20 minutes; a 2-core machine would need about two and a half hours. The aim is missed and stands as `ci_time` in `signoff/pending` (design note *CI time*).
 
 `make` on commit 893784e, with `JOBS=3` on this machine while other simulations shared it, ran all
 thirteen benches at tt in 1112 s and ended with the rows missed (step_agreement, and the stretch

@@ -122,3 +122,7 @@ machine (shared for its first 15 minutes with one THD run), took 2922 s: the Pyt
 `spec` check 2748 s and the planted fault 113 s. The circuit grew in the same commit (faster bias
 branches in `kakri_fres`, cascodes in `kakri_vfgen`), so the gain cannot be split between KLU and the
 machine's load. The 20-minute aim is still missed.
+
+The same run on commit d62c66a (only `signoff/pending` and documents changed), with nothing else on
+the machine, took 2324 s: `make test` 2321 s, of which the `spec` check 2162 s and the planted fault
+111 s. It ended SIGNOFF OPEN with the same figures.
