@@ -32,10 +32,15 @@ sim: rtl
 $(SIM)/%.status:
 	signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0 --out $(SIM)/$* > $(SIM)/$*.log 2>&1; echo $$? > $@
 
-# The pending list is printed whatever the verdict, then the verdict decides.
+# The Python tests run beside the sign-off, which takes every core for half an hour.
+# The pending list is printed whatever the verdict, then both results decide.
 test: rtl
-	python3 -m pytest -q tests
-	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	python3 -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	    signoff run $(CONFIG); status=$$?; \
+	    wait $$tests; tests_status=$$?; \
+	    echo "python tests (exit $$tests_status):"; cat build/pytest.log; \
+	    echo "signoff/pending:"; cat signoff/pending; \
+	    [ $$tests_status = 0 ] || exit 1; exit $$status
 
 # Runs outside CI, recorded in the design notes
 crossings: rtl

@@ -75,13 +75,18 @@ def noise_lines(code, name):
         f"print all > {name}_total.txt"]
 
 
+def circuit_lines(header, netlist, code, title, klu=True):
+    lines = [f"* {title}", f".include {header}", f".include {netlist}", f".include {ROOT / 'ip' / 'kakri_analog.spice'}",
+             CIRCUIT.format(dac_sources="\n".join(dac_lines(code, "")))]
+    # KLU takes a fifth off each operating point, but it breaks .noise
+    if klu:
+        lines.append(".options klu")
+    return lines
+
+
 def deck(header, netlist, runs, title):
     """One ngspice session: runs is a list of (code, name, lines for that code)."""
-    body = [f"* {title}", f".include {header}", f".include {netlist}", f".include {ROOT / 'ip' / 'kakri_analog.spice'}",
-            CIRCUIT.format(dac_sources="\n".join(dac_lines(runs[0][0], "")))]
-    # KLU takes a fifth off each operating point, but it breaks .noise
-    if all(lines is not noise_lines for _, _, lines in runs):
-        body.append(".options klu")
+    body = circuit_lines(header, netlist, runs[0][0], title, all(lines is not noise_lines for _, _, lines in runs))
     body += [".control", "let vddl_volts = @vvddl[dc]"]
     for code, name, lines in runs:
         body += lines(code, name)
@@ -109,6 +114,54 @@ def simulate(folder, name, text):
             print(line)
     if done.returncode != 0:
         raise measure.MeasureError(f"ngspice failed on {path}")
+
+
+class Session:
+    """One ngspice process in pipe mode, which reads the kit and the netlist once and then takes
+    command lists in turn, each ended by an echoed marker.
+
+    Reading the kit costs about 10 s alone and 25 to 45 s with the machine's other cores
+    running ngspice too, against 5 to 8 s for an AC sweep with its operating point, so a
+    search keeps one session for all its sweeps.
+    """
+
+    def __init__(self, folder, name, text):
+        path = folder / f"{name}.sp"
+        path.write_text(text)
+        self.log = (folder / f"{name}.log").open("w")
+        self.count = 0
+        self.process = subprocess.Popen(["ngspice", "-p", str(path)], cwd=folder, text=True, bufsize=1,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+
+    def run(self, lines):
+        self.count += 1
+        marker = f"@@ end of command list {self.count}"
+        self.process.stdin.write("\n".join(lines + [f"echo {marker}"]) + "\n")
+        self.process.stdin.flush()
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                return
+            if REPORTED.search(line):
+                print(line.rstrip())
+        raise measure.MeasureError(f"ngspice ended during command list {self.count}, log {self.log.name}")
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+        except BrokenPipeError:
+            pass
+        for line in self.process.stdout:
+            self.log.write(line)
+        self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
 
 
 def read_printed(path):
@@ -162,21 +215,22 @@ def nearest_entry(cutoff_of, count, target=TARGET_HZ):
 def search(folder, header, netlist, table):
     """The trim entry whose cutoff at 27 C and 3.3 V lies nearest 4.0 kHz, and that cutoff.
 
-    Every sweep is its own ngspice session. A session costs about 5 s to read the kit
-    and the netlist, against about 37 s for one sweep with its operating point (both at
-    tt on a loaded machine), so the decisions stay here, on the same cutoff measure as
-    every other figure.
+    The sweeps share one ngspice session, and the decisions stay here, on the same cutoff
+    measure as every other figure.
     """
     search_header = folder / "header_trim.spice"
     search_header.write_text(at_trim_conditions(header.read_text()))
+    text = "\n".join(circuit_lines(search_header, netlist, table[0], "trim search at 27 C, 3.3 V") + [".end"]) + "\n"
 
-    def cutoff_of(entry):
-        name = f"search{entry}"
-        simulate(folder, name, deck(search_header, netlist, [(table[entry], name, search_lines)],
-                                    f"trim search at 27 C, 3.3 V, entry {entry}"))
-        return cutoff(folder, name)[2]
+    with Session(folder, "search", text) as session:
+        session.run(["let vddl_volts = @vvddl[dc]"])
 
-    best, found, tried = nearest_entry(cutoff_of, len(table))
+        def cutoff_of(entry):
+            name = f"search{entry}"
+            session.run(search_lines(table[entry], name))
+            return cutoff(folder, name)[2]
+
+        best, found, tried = nearest_entry(cutoff_of, len(table))
     print("search at 27 C, 3.3 V: " + ", ".join(f"trim {entry} {value:.1f} Hz" for entry, value in tried))
     return best, found
 
