@@ -6,8 +6,6 @@ KAKRI op-amp loop gain in the biquad, normal and boosted
 .include ip/kakri_fres.spice
 .include ip/kakri_opamp.spice
 
-.param boost_on=0
-
 * supplies and references
 vdda vdda 0 {vdd}
 vddl vddl 0 {vddl}
@@ -23,7 +21,7 @@ ren en_source en 1k
 vclk clk 0 0
 vrun run_source 0 {vddl}
 rrun run_source run_l 1k
-vboost boost_source 0 {boost_on*vddl}
+vboost boost_source 0 0
 rboost boost_source boost_l 1k
 vdac0 dac0_source 0 {vddl}
 rdac0 dac0_source dac_l0 1k
@@ -116,8 +114,9 @@ echo "phase_margin_normal_deg = $&pm_normal"
 set pm_normal_value = $&pm_normal
 
 * boosted: the three resistors halve
-alterparam boost_on=1
-reset
+* Altering the source keeps the parsed circuit, where alterparam and reset read the kit again.
+let boost_volts = @vddl[dc]
+alter vboost dc = $&boost_volts
 op
 alter vinj acmag=1
 alter iinj acmag=0
