@@ -79,7 +79,7 @@ compensation fault (`tests/faults/opamp_compensation.patch`) is caught by the st
 | Command | What it does |
 |---|---|
 | `make` | runs every bench at the typical corner side by side on the machine's cores (`JOBS=N` to change), prints every figure and ends with the rows that missed |
-| `make test` | runs the Python tests, then `signoff run signoff/kakri.toml`, then prints `signoff/pending` |
+| `make test` | runs the Python tests beside `signoff run signoff/kakri.toml`, then prints both results and `signoff/pending` |
 | `make crossings` | the runs outside CI at the crossings of the specification's ranges (design note *Runs outside CI*) |
 | `python3 tb/plot_wake.py RUN PICTURE.png` | plots `out`, A, B, `vf`, `vfh` and the sequencer's edges of a wake run folder |
 
