@@ -283,3 +283,11 @@ Boost, Wake-up sequence, CI time).
      - margin on the THD row (worst of eight samples 49.45 dB against 46)
      - not mended yet; the folded source and its copy working with little Vsd is the first candidate
      - ``thd`` with eight samples at tt, and ``make crossings`` (design note *Runs outside CI*)
+   * - 34
+     - The worst mismatch sample at tt (sample 5 of c26f0f7) ended BOOST 13.5 mV below its normal-mode
+       level, because the boost legs' mismatch left 3.4 nA at node B. The filter makes up such a
+       step at normal speed, and a TRIM of 40 clocks covered only 40 us of it, so ``out`` was still
+       6.0 mV off at ``ready``. The ``vf`` step as BOOST ends (13 mV there) moves ``out`` by 0.2 mV.
+     - blocks ``ready_error_mismatch``
+     - TRIM of 72 clocks, so ``ready`` rises 244 us after ``en``, inside the settling budget
+     - the project row ``ready_error_mismatch`` (design note *Boosted settling at ss_cold*, attempt 4)

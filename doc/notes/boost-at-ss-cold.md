@@ -139,8 +139,115 @@ Recorded attempts on these rows: 3. They are met at every corner and no longer s
 
 In the sign-off run of commit c26f0f7 the wake_mismatch bench gives an output error after `ready`
 of 1.11, 0.81, 0.78, 2.97, 5.99, 1.54, 3.10 and 0.50 mV on the eight samples at tt, so sample 5 misses
-the 5 mV row. Its `out` is 1.899 V as BOOST ends at 172 us, 1.906 V at `ready` and 1.913 V at 280 us,
-still rising: a tail much slower than the filter's own response. In the nominal wake runs `vf` rises
-by about 20 mV within 20 us of the end of BOOST at every corner. With a sample's offset currents that
-step is the first candidate for the tail, and has not been checked. The row stands in
-`signoff/pending`; no attempt yet on this circuit.
+the 5 mV row. Its `out` is 1.899 V as BOOST ends 172 us after `en`, 1.906 V at `ready` and 1.913 V
+at 280 us, still rising. In the nominal wake runs `vf` rises by about 20 mV within 20 us of the end
+of BOOST at every corner, so that step, with the sample's own offset currents, was the first
+candidate.
+
+### Cause
+
+Two scratch copies of the wake_mismatch deck reproduce sample 5 (seed 5, trim entry 7, code 20, as
+the bench's own search picks). Both hold `vin` after 282 us, so the tail can be followed, and save
+the VF generator and the inner nodes of the resistors. The first runs to 420 us with the sequence
+as built, and the second keeps `boost` high until 289 us. A scratch operating point of the same
+sample with the clock stopped, `vin` at 1.40 V and `run` high gives the DC state in both modes:
+
+| Mode | Code | `vf` (V) | A (V) | B (V) | `out` (V) |
+|---|---|---|---|---|---|
+| normal | 19 | 2.7996 | 1.65109 | 1.64761 | 1.91194 |
+| normal | 20 | 2.8263 | 1.65115 | 1.64761 | 1.91244 |
+| normal | 21 | 2.8423 | 1.65119 | 1.64761 | 1.91270 |
+| boosted | 19 | 2.7873 | 1.64765 | 1.64761 | 1.89767 |
+| boosted | 20 | 2.8130 | 1.64770 | 1.64761 | 1.89793 |
+| boosted | 21 | 2.8291 | 1.64773 | 1.64761 | 1.89804 |
+
+At the trimmed code `out` sits 14.5 mV lower while boosted than in normal mode. The `vf` step
+between the modes is 13 mV for this sample, but `out` moves only 0.018 mV per mV of `vf` in normal
+mode (0.009 mV boosted, from codes 19 to 21), so the step accounts for 0.2 mV of it. The rest is the
+boost step of the resistors, the net current that the boost legs' mismatch leaves at each terminal
+when they leave (design note Floating resistor, section Mismatch of the boost legs). In normal mode
+A sits 3.5 mV above B, so R3 carries 3.5 nA that an offset current at B must supply, while boosted
+the difference is 0.09 mV across half the resistance, 0.2 nA. A step of 3.4 nA at B is within the
+spread that the fres_dc samples gave (3.3 nA at most), and at about 3 mV per nA it makes most of the
+14.5 mV, with the step at A making the rest.
+
+The waveforms show no slow node. `vf` rises from 2.813 V to 2.825 V. It overshoots to 2.838 V
+2 us after the edge, while the generator's output settles (in about 5 us), and then relaxes through
+the 1 MOhm filter, within 0.5 mV of its final level 26 us after the edge and within 0.15 mV at
+40 us. The generator's output carries about 35 mV peak to peak of clock ripple, of which 0.5 mV
+is left on `vf`. The bias nodes of R3 (vcp, vcn, vcf) are back at their levels within 40 us. The
+mirror nodes of the I1 and I4 copies (q1, q4) shift by 9 and 15 mV for good, as their diode leg
+changes, and then follow node A. With `boost` held, `out` stays within 1.3 mV of 1.8975 V from 200
+to 289 us and then makes the same rise after its edge. So the tail is the filter's own response at
+normal speed to a change of about 13.5 mV in its DC level. Just after the edge `out` is 13.5 mV
+below the level that the bench reads between 260 and 279 us after `en` (1.9125 V). Of that, 44%
+is left 40 us after the edge, where `ready` rose, 27% after 56 us and 11% after 76 us. It then
+overshoots by 1.2 mV about 147 us after the edge and is within 0.1 mV of its final level 275 us
+after it. The three levels quoted above lie on that response.
+
+### Attempt 4: a TRIM interval set from the mismatch run
+
+A `vf` that holds through the change of load would remove only 0.2 mV, so the VF generator is
+unchanged. The step is set by the spread of both the boost legs and the normal legs (its variance
+is the sum of the two), so even four times the area in every boost leg would cut its spread by only
+a fifth, and would add gate capacitance to every mirror node that the legs join. We therefore let the filter
+finish that response before `ready` rises. `kakri_seq` now counts 72 clocks of TRIM in place of 40.
+`ready` rises 244 us after `en` (212 us before), 72 us after the end of BOOST, and still within the
+250 us settling budget. The step counts before it and the `out` waveform are unchanged, so settling
+and excursion stay where they were.
+
+The wake_mismatch bench on commit ee4da28 (`signoff sim signoff/kakri.toml wake_mismatch --corner tt
+--samples 8`) gives these figures. The netlists are those of c26f0f7, so the samples are the same
+dies as in its sign-off run, and only the rise of `ready` has moved.
+
+| Sample | Trim entry (code) | Error at the end of BOOST (mV) | Error after `ready` (mV) | Before, c26f0f7 (mV) | settle_us | Gain |
+|---|---|---|---|---|---|---|
+| 1 | 6 (17) | 5.08 | 0.11 | 1.11 | 172.7 | 1.0037 |
+| 2 | 6 (17) | 2.11 | 0.15 | 0.81 | 172.3 | 0.9995 |
+| 3 | 7 (20) | 3.57 | 0.62 | 0.78 | 172.7 | 1.0008 |
+| 4 | 8 (23) | 6.71 | 0.82 | 2.97 | 191.8 | 0.9946 |
+| 5 | 7 (20) | 12.05 | 1.89 | 5.99 | 218.8 | 0.9984 |
+| 6 | 8 (23) | 4.41 | 0.41 | 1.54 | 172.7 | 0.9993 |
+| 7 | 6 (17) | 7.91 | 0.87 | 3.10 | 194.1 | 0.9937 |
+| 8 | 6 (17) | 4.06 | 0.12 | 0.50 | 172.7 | 1.0022 |
+
+Every sample now meets the 5 mV row, the worst with 3.1 mV to spare. The error at the end of BOOST
+spreads from 2 to 12 mV, and by `ready` every sample has made up at least five sixths of it.
+Sample 5 still settles into the 5 mV band at 219 us, inside the 250 us of the settling row.
+
+The wake bench on the same commit (`signoff sim signoff/kakri.toml wake --corner C`) keeps every
+nominal row:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Trim entry (code) | 7 (20) | 12 (39) | 1 (6) |
+| settle_us (limit 250) | 172.5 | 172.7 | 172.5 |
+| ready_us | 244.25 | 244.25 | 244.25 |
+| error at the end of BOOST (mV) | 2.66 | 5.30 | 3.75 |
+| error_after_ready_mv (limit 5) | 1.08 | 0.73 | 2.53 |
+| Before, c26f0f7 (mV) | 1.25 | 0.74 | 4.08 |
+| excursion_v (limit 0.5) | 0.274 | 0.273 | 0.278 |
+| gain | 0.9968 | 0.9987 | 0.9964 |
+
+At tt `vf` steps from 2.827 V to 2.845 V as BOOST ends, overshooting to 2.853 V, and is within 1 mV
+of its level 20 us later. `out` shows a glitch of about 9 mV either way for under a microsecond at
+the edge. It then lies within 1.7 mV of its final level in burst 1. In burst 2 it starts 3.4 mV
+below that level and overshoots it by 1.25 mV some 56 us after the edge.
+
+At ff_hot the normal-speed response is still under way at `ready`. Operating points at ff_hot and
+code 6, made like those of sample 5, put the normal-mode `out` 2.1 mV below the boosted one (1.9079
+V against 1.9100 V), and `out` leaves BOOST at 1.9130 V, 3 mV above the boosted operating point. In
+burst 1 it then rises to 5.0 mV above the level that the bench reads between 280 and 305 us, 17 us
+after the edge, and falls steadily toward the operating point, to 2.0 mV above that level at `ready`
+and 0.6 mV below it at the end of the burst, where it is still 0.7 mV above the operating point.
+Burst 2 is 2.5 mV above its level at `ready` and 1.1 mV below it at the end. The longer TRIM brings
+the figure from 4.08 to 2.53 mV by moving `ready` further along that response. Of the 2.1 mV, the
+`vf` step (20 mV there) makes 0.14 mV.
+
+The supply bench at tt (29.1 uA) and the pump bench at ff_hot (`vfh` at most 5.235 V at -40 C and
+5.171 V at 105 C) give the same figures as the sign-off run of c26f0f7 and the design note VF rail.
+The trim, step and thd benches were not run, since no netlist changed and none of them runs the
+sequencer.
+
+Recorded attempts on the mismatch row with this circuit: 1 (attempt 4 of this note). It is met on
+every sample.

@@ -122,3 +122,7 @@ In the step run at tt, `vf` holds 2.8453 V from 100 to 160 us, within 1.2 mV of 
 At ff_hot the wake bench settles 9 us later, as a filter that no longer runs faster than its trim should, and leaves 4.40 mV after `ready` against 3.97 mV. Both rows hold, but the error after `ready` has only 0.6 mV left to its 5 mV limit, and we have not traced that change. At ss_cold the three wake rows that were already missed stay missed, with settling 4 us and the error after `ready` 7.5 mV worse (design note Boosted settling at ss_cold).
 
 This is the first attempt on `step_agreement`, and it meets the row at tt.
+
+## At the end of BOOST
+
+When BOOST ends, the generator's stacks and the resistors' `vf` stacks leave their bypass together, and `vf` moves to its normal-mode level. On mismatch sample 5 at tt (code 20, scratch copy of the wake_mismatch deck of commit f967f39) `vf` goes from 2.813 V to 2.825 V. It overshoots to 2.838 V 2 us after the edge, while the generator's output settles in about 5 us, and the 1 MOhm filter then brings it within 0.5 mV of its final level 26 us after the edge. Operating points of the same sample at codes 19 to 21 give 0.018 mV of `out` per mV of `vf` in normal mode and 0.009 mV boosted, so the step moves `out` by about 0.2 mV. The generator's own output carries about 35 mV peak to peak of clock ripple there, of which 0.5 mV is left on `vf`. The error after `ready` on that sample came from the resistors' boost step instead (design note Boosted settling at ss_cold, attempt 4).
