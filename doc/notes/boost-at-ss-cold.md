@@ -246,8 +246,9 @@ the figure from 4.08 to 2.53 mV by moving `ready` further along that response. O
 
 The supply bench at tt (29.1 uA) and the pump bench at ff_hot (`vfh` at most 5.235 V at -40 C and
 5.171 V at 105 C) give the same figures as the sign-off run of c26f0f7 and the design note VF rail.
-The trim, step and thd benches were not run, since no netlist changed and none of them runs the
-sequencer.
+The step bench at tt gives `step_agreement` 0.13% and a step cutoff of 4009.3 Hz and 3849.0 Hz at
+3.0 V, 27 C and 105 C. The trim and thd benches and the step bench at ss_cold were not run, since no
+netlist changed and none of them runs the sequencer.
 
 Recorded attempts on the mismatch row with this circuit: 1 (attempt 4 of this note). It is met on
 every sample.
