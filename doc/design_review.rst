@@ -281,5 +281,16 @@ Boost, Wake-up sequence, CI time).
        bypass and the boost legs' own cascodes) cost 3.6 dB of THD at tt without mismatch: 54.0 dB
        against 57.6 dB with the resistor before it, in the same deck.
      - margin on the THD row (worst of eight samples 49.45 dB against 46)
-     - not mended yet; the folded source and its copy working with little Vsd is the first candidate
+     - the folded source's Vsd was not the cause: one resistor alone gives the same static THD with
+       either fold and loses 1.4 dB at 1 kHz in the far terminal's current; the lower vcp of entry 34
+       brings the nominal part to 57.07 dB
      - ``thd`` with eight samples at tt, and ``make crossings`` (design note *Runs outside CI*)
+   * - 34
+     - The resistor's PMOS mirror stacks had 0.51 V across them at tt (vcp 1.56 V) and left saturation
+       above about 0.4 uA, so on a mismatch sample their copies lost up to 1.6% of gain over the swing.
+       With 47 mV less VF at the fixed code 20 that left 44.19 dB of THD on sample 4 at tt.
+     - blocks thd
+     - vcp from five 1/20 devices in place of three, 0.25 V lower at tt, so the stacks stay saturated:
+       the worst of eight samples gives 46.25 dB and the nominal part 57.07 dB. The VF spread at the
+       fixed code is not mended
+     - ``thd`` with eight samples at tt (design note *THD under mismatch*)

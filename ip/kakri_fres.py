@@ -17,7 +17,7 @@ P = dict(
     wpc=12, lpc=6,          # pmos cascodes, large for matching
     wnc=6, lnc=6,           # nmos cascodes, large for matching
     kcn=9, wcn=3,           # vcn stack, six times the current of 16 x 1/20 at the same vcn
-    kcp=5, wcp=1,           # vcp stack
+    kcp=5, wcp=1,           # vcp stack, long so that the pmos mirrors stay saturated at 0.6 uA
     kbq=3, wne=1,
     nbp=6,                  # parallel vcp and vcn branches, 1 uA at tt
     nbf=3,                  # parallel vcf branches, 0.5 uA at tt

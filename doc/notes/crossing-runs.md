@@ -35,11 +35,13 @@ gives 57.590 dB, so the loss lies in the resistor's change between the two commi
 0.25 to 0.3 V below `vdda` by one wide folded source (20/20 in place of two 6/20 in series), the
 transmission-gate bypass, and the boost legs' own cascodes. With the fold that close to `vdda` the
 folded source and its copy work with little Vsd, so a difference between x and y that moves with
-the signal moves the copied current too. That is the first candidate, but no run has separated
-the three changes yet. In the first run one entry low cost 6.5 dB, in the second 3.4 dB. That is the cliff of the `vf` devices at the top of
-the swing, which the trimmed S only just clears at tt. The drop one entry high is
-not explained yet: a larger S should help the `vf` devices, so another term
-(the fold's common-mode dependence is a candidate) grows with the current.
+the signal moves the copied current too. That was the first candidate. Single-resistor decks later showed no static difference
+between the two resistors and about 1.4 dB at 1 kHz in the far terminal's current, and the lower
+vcp of the design note *THD under mismatch* brings the nominal part to 57.07 dB. In the first run one entry low cost 6.5 dB, in the second 3.4 dB. That is the cliff of the `vf` devices at the top of
+the swing, which the trimmed S only just clears at tt. The drop one entry high comes
+from the devices themselves: above the best VF the `vf` device and the `vss` device work at
+different overdrives and their curvatures part, which a single resistor shows with every copy
+error far below it (design note *THD under mismatch*).
 
 ## THD of the mismatch samples after the bias and DAC changes
 
@@ -48,6 +50,9 @@ In the sign-off run of commit c26f0f7 the eight mismatch samples at tt give 51.3
 gives 54.4 dB (`signoff sim signoff/kakri.toml thd --corner tt --samples 0` of commit a191999, whose
 netlists equal those of c26f0f7), against 54.0 dB before the changes. The new devices in `kakri_fres`
 and `kakri_vfgen` shift the sequence of mismatch draws, so these eight samples are other dies than
-those of the earlier run (worst 49.45 dB). The row stands in `signoff/pending`. Recorded attempts on
-it: none yet. The spread of 12 dB over eight samples at a nominal 54 dB says that the trimmed S sits
-close to the cliff of the `vf` devices, which the fold change above made worse.
+those of the earlier run (worst 49.45 dB). The spread of 12 dB over eight samples at a nominal 54 dB comes from two
+sources. The thd bench holds code 20, so a die with less VF at that code runs closer to the cliff of
+the `vf` devices (sample 4 has 47 mV less than the nominal part), and the PMOS mirrors of the
+resistor ran at the edge of saturation, so their copies lost gain over the swing. The design note
+*THD under mismatch* records the attempts and the fix (a lower vcp), after which the nominal part
+gives 57.07 dB and the worst of the eight samples 46.25 dB.

@@ -24,7 +24,7 @@ The copy cascode carries I1 plus the sink, against the sink alone in the common 
 
 We chose this over a fixed folded source with a matched sink at the far terminal, which was the first cut. That version needs a source larger than the largest I1 (0.5 uA against 0.3 uA), so the source, the sink and their reference each carry the full fold current with 2 to 4 uS of gm, and their mismatch is the offset. The regulated fold carries only I1 plus the small sink, and its offset is the mismatch of two equal NMOS sinks. In the same decks it gave 16% less output noise at tt, 0.77 uA less supply current and a half to a tenth of the offset.
 
-Every mirror and source is a series stack of 20 um devices, sized for low gm and flicker. The cascodes of the mirrors (12/6 PMOS, 6/6 NMOS) are large because their threshold mismatch sets THD, as described below. vcp comes from a 3-device PMOS diode stack fed from ibias, and vcn from an NMOS diode stack fed by a copy of vcp, so there is no bias loop with a zero-current state. Both run at six times the current that sets their level (section Start-up).
+Every mirror and source is a series stack of 20 um devices, sized for low gm and flicker. The cascodes of the mirrors (12/6 PMOS, 6/6 NMOS) are large because their threshold mismatch sets THD, as described below. vcp comes from a 5-device PMOS diode stack (5 x 1/20) fed from ibias, and vcn from an NMOS diode stack fed by a copy of vcp, so there is no bias loop with a zero-current state. The fifth device puts vcp at 1.31 V at tt (1.03 V at ss_cold), 0.25 V lower than with three, which gives the PMOS mirror stacks room to stay saturated over the swing. With three, their copies lost gain at the high currents and set the THD of the mismatch samples (design note *THD under mismatch*). Both run at six times the current that sets their level (section Start-up).
 
 BOOST bypasses the lower four devices of every stack. The switches of the `vf` stacks have their sources at the signal, so they are transmission gates: an NMOS on boost in the stack's p-well and a PMOS of the same size on boostb in an n-well at vdda. The NMOS alone had 0.95 V of gate drive at 2.05 V and 3.0 V, about VT at ss_cold. Every mirror device, fold source, fold sink and fold common gate then gets a parallel boost leg of the same size, so each device carries the same current in both states and no mirror node moves when boost ends. Each leg has its own cascode. With one cascode shared by a device and its leg, the cascode carried twice the current while boosted, and its larger gate-source voltage took the headroom of the PMOS copies into a terminal near 2.05 V. The second common gate (xg1x, gate vcfx) is there for the same reason. The boost sinks double the current at g1, and a single common gate lifted x1 by 38 mV while boosted, which changed the Vds of the fold sources against their copies and left 0.7 nA at tt and 2 nA at ss, 105 C when boost ended.
 
@@ -48,8 +48,8 @@ From scratch operating points with n1 = n2 = 1.65 V, at tt, 3.3 V, 27 C with VF 
 |---|---|---|---|---|---|
 | m1, m4 (vf stacks, top device) | 8 x 1.6/20 | 73 nA | 1.04 V | 303 nA | 0.20 V (0.10 V at 2.05 V) |
 | m3, m2 (vss stacks, top device) | 8 x 1.6/20 | 282 nA | 1.15 V | 224 nA | 0.86 V |
-| xp3d, xp3a, xp3b | 2 x 3/20 | 282 nA | 0.09 V | 224 nA | 0.18 V |
-| xp3ac (cascode into n2) | 12/6 | 282 nA | 1.05 V | 224 nA | 0.63 V |
+| xp3d, xp3a, xp3b | 2 x 3/20 | 282 nA | 0.29 V | 224 nA | 0.41 V |
+| xp3ac (cascode into n2) | 12/6 | 282 nA | 0.85 V | 224 nA | 0.39 V |
 | xn3d, xn3o | 3 x 1/20 | 282 nA | 0.31 V | 224 nA | 0.45 V |
 | xf1 (fold source) | 20/20 | 127 nA | 0.17 V | 355 nA | 0.15 V |
 | xf1c (fold copy) | 20/20 | 127 nA | 0.23 V | 355 nA | 0.16 V |
@@ -59,7 +59,7 @@ From scratch operating points with n1 = n2 = 1.65 V, at tt, 3.3 V, 27 C with VF 
 | xq1d, xq1o (I1 copy) | 3 x 1/20 | 74 nA | 0.60 V | 303 nA | 0.34 V |
 | xbd (ibias diode) | 4 x 4/20 | 500 nA | 0.89 V | 500 nA | 0.82 V |
 
-x1 sits at 3.04 V at tt and 2.69 V at ss, 105 C. With the terminals at 1.25 V at ss, 105 C, the fold source and its copy keep 0.10 V and 0.09 V, normal and boosted alike, the tightest point of the fold. The `vf` devices keep 0.10 V normal and 0.11 V boosted with the terminals at 2.05 V.
+The rows of xp3d and xp3ac were taken again after the vcp stack grew to five devices (commit fc896b5), which moved vcp from 1.56 V to 1.31 V at tt and from 1.22 V to 0.92 V at ss, 105 C. x1 sits at 3.04 V at tt and 2.69 V at ss, 105 C. With the terminals at 1.25 V at ss, 105 C, the fold source and its copy keep 0.10 V and 0.09 V, normal and boosted alike, the tightest point of the fold. The `vf` devices keep 0.10 V normal and 0.11 V boosted with the terminals at 2.05 V.
 
 ## DC results
 
@@ -80,7 +80,7 @@ From the fres_dc testbench through signoff (`signoff sim signoff/kakri.toml fres
 
 fres_vf_margin_mv is the least Vds - Vdsat of xm1_8 and xm4_8 over all sweeps, normal and boosted. fres_boost_step_na is the zero-volt current that the end of boost leaves at a terminal. Boosted, R halves, so the same offset voltage needs twice the current. The step is therefore the normal zero current less half the boosted one, worst of the three common modes, and it vanishes when every leg matches its device.
 
-The nonlinearity at ss_cold comes from the 1.85 V common mode, where the `vf` devices run near threshold at the top of the range (VF - 2.05 V - VT is close to zero). At ss_cold the boost ratio falls to 1.85 with both terminals at 2.05 V (R 772 kOhm normal, 418 kOhm boosted), against 2.02 at 1.25 V. There I3 and I2 reach 0.74 uA, 2.6 times their rest value, and the PMOS mirror stacks have only 0.36 V across them (s3a = 2.64 V with vcp at 1.24 V). The stacks run in triode in both states, and while boosted the PMOS pass switch of d3x, whose source sits at d3 = 1.0 V, is barely on, so the leg carries 0.66 uA against 0.82 uA in its device. With one shared cascode the ratio there was 1.55. Lowering vcp by 0.11 V (a fourth device in the vcp stack) was not enough to bring the stacks back into saturation and was not kept.
+The nonlinearity at ss_cold comes from the 1.85 V common mode, where the `vf` devices run near threshold at the top of the range (VF - 2.05 V - VT is close to zero). At ss_cold the boost ratio falls to 1.85 with both terminals at 2.05 V (R 772 kOhm normal, 418 kOhm boosted), against 2.02 at 1.25 V. There I3 and I2 reach 0.74 uA, 2.6 times their rest value, and the PMOS mirror stacks have only 0.36 V across them (s3a = 2.64 V with vcp at 1.24 V). The stacks run in triode in both states, and while boosted the PMOS pass switch of d3x, whose source sits at d3 = 1.0 V, is barely on, so the leg carries 0.66 uA against 0.82 uA in its device. With one shared cascode the ratio there was 1.55. Lowering vcp by 0.11 V (a fourth device in the vcp stack) was not enough to bring the stacks back into saturation and was not kept. With the fifth device (vcp 0.21 V lower at ss_cold) the lowest ratio at ss_cold is 1.975 against the 1.848 of the table above (fres_dc at ss_cold, commit fc896b5).
 
 The boost legs leak a little at 105 C, which leaves 0.25 nA of step at ff_hot. The disabled current of one resistor was 0.05 nA from vdda at ff_hot in the first circuit (scratch operating point with pd high, vf and ibias at zero, terminals at 1.65 V), and it has not been measured again with vcf and the transmission gates.
 
