@@ -22,11 +22,11 @@ needed and suffices.
 The trim search picks entry 7 (code 20) at tt, and the thd bench runs there. At
 tt without mismatch (`signoff sim ... --samples 0`):
 
-| Trim entry | Code | THD, fd2ca03, 6 ms | THD, 4d0f2e6, 3 ms |
-|---|---|---|---|
-| 6 | 17 | 51.1 dB | 50.6 dB |
-| 7 (trimmed, thd bench) | 20 | 57.6 dB | 54.0 dB |
-| 8 | 23 | 53.8 dB | 51.5 dB |
+| Trim entry | Code | THD, fd2ca03, 6 ms | THD, 4d0f2e6, 3 ms | THD, fc896b5, 3 ms |
+|---|---|---|---|---|
+| 6 | 17 | 51.1 dB | 50.6 dB | 47.7 dB |
+| 7 (trimmed, thd bench) | 20 | 57.6 dB | 54.0 dB | 57.1 dB |
+| 8 | 23 | 53.8 dB | 51.5 dB | 54.1 dB |
 
 In the second run the trimmed entry has lost 3.6 dB against the first. The record length is not
 the cause: the thd bench's own deck of that run, run again by hand with a 6 ms record, gives
@@ -41,7 +41,10 @@ vcp of the design note *THD under mismatch* brings the nominal part to 57.07 dB.
 the swing, which the trimmed S only just clears at tt. The drop one entry high comes
 from the devices themselves: above the best VF the `vf` device and the `vss` device work at
 different overdrives and their curvatures part, which a single resistor shows with every copy
-error far below it (design note *THD under mismatch*).
+error far below it (design note *THD under mismatch*). The third set (the thd_trim6 and thd_trim8 runs of `make crossings`
+on fc896b5, with the lower vcp of that note and the cascoded DAC of the design note *VF rail*) puts
+the trimmed entry on the cliff side of the best VF: one entry low costs 9.4 dB, one entry high
+3.0 dB.
 
 ## THD of the mismatch samples after the bias and DAC changes
 

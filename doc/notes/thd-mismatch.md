@@ -73,8 +73,8 @@ The other rows that the resistor bears on were run on fc896b5 with `signoff sim 
 | trim, tt | entry 7 (code 20), 4033.1 Hz, 44.69 dB at 40 kHz | entry 7, 4033.6 Hz, 44.6 dB |
 | trim, ss_cold | entry 12 (code 39), 4072.6 Hz, 44.15 dB | entry 12 |
 | trim, ff_hot | entry 1 (code 6), 3936.7 Hz, 45.61 dB | entry 1 |
-| noise, tt | 112.99 uVrms | |
-| noise, ss_cold | 88.88 uVrms | |
+| noise, tt | 112.99 uVrms | not in the notes |
+| noise, ss_cold | 88.88 uVrms | not in the notes |
 | noise, ff_hot | 143.48 uVrms | 143.3 uVrms |
 | step, tt, 3.3 V, 27 C | 4038.2 Hz, `step_agreement` 0.13% | 4038.0 Hz, 0.11% |
 | step, tt, 3.0 V, 27 C | 4008.3 Hz, VF generator margin 1577 mV, drain margin 754 mV | 4007.9 Hz, 1577 mV, 754 mV |
@@ -82,9 +82,10 @@ The other rows that the resistor bears on were run on fc896b5 with `signoff sim 
 | step, ss_cold process and passives, 3.0 V, 105 C | 3788.9 Hz, 787 mV, 168 mV (entry 12) | 3788.8 Hz, 787 mV, 168 mV |
 | supply, tt | active current 29.14 uA | 29.1 uA |
 | wake, ss_cold | settling 172.5 us, error after `ready` 1.23 mV, excursion 0.269 V, gain 1.0002 | 172.7 us, 0.74 mV, 0.27 V |
+| wake, tt | settling 172.5 us, error after `ready` 1.24 mV, excursion 0.273 V, gain 0.9968 | 172.5 us, 1.25 mV, 0.27 V |
 
-The step run at ss_cold, 105 C was forced there with `--corner ss_cold --at vdd=3.0 --at temp=105`, so it also prints `step_agreement` (31%), a row that holds at tt only, because the static VF sits at its cap at that corner. The bench loop, startup, sleep, pump, headroom and wake_mismatch were not run on fc896b5, nor wake at ff_hot, step at the other corners or the crossing runs.
+The step run at ss_cold, 105 C was forced there with `--corner ss_cold --at vdd=3.0 --at temp=105`, so it also prints `step_agreement` (31%), a row that holds at tt only, because the static VF sits at its cap at that corner. The bench loop, startup, sleep, pump, headroom and wake_mismatch were not run on fc896b5, nor wake at ff_hot or step at the other corners. The first wake run at ss_cold gave no figures, because the compiled sequencer of `make rtl` was missing from the working tree. The run above is the second, after `make rtl`.
 
 ## What is left
 
-Sample 4 is now limited by its VF at code 20 (2.7995 V), which the resistor cannot change: its cliff margin is S plus the `vss` device's threshold less the top of the swing. 52 dB on such a die needs a higher S at tt or a tighter VF at code 20. The other part is the output offset that the resistors' zero currents leave (26 mV on sample 5 of fc896b5). In the single-resistor deck the zero current of each copy path is 1.6 to 2.9 nA rms, and the terminal current 3.7 to 5.5 nA rms, which a lower vcp does not change. Larger mirrors would lower it, but the larger gate capacitance on the diode nodes costs THD at 1 kHz (the 4 x 6/20 PMOS mirrors in the design note *Floating resistor*).
+Sample 4 is now limited by its VF at code 20 (2.799 V), which the resistor cannot change: its cliff margin is S plus the `vss` device's threshold less the top of the swing. 52 dB on such a die needs a higher S at tt or a tighter VF at code 20. Without mismatch the trimmed entry now sits on the cliff side of the best VF: entries 6, 7 and 8 give 47.7, 57.1 and 54.1 dB (design note *Runs outside CI*). A die with less VF at the code therefore loses about three times as much as one with more. The other part is the output offset that the resistors' zero currents leave (26 mV on sample 5 of fc896b5). In the single-resistor deck the zero current of each copy path is 1.6 to 2.9 nA rms, and the terminal current 3.7 to 5.5 nA rms, which a lower vcp does not change. Larger mirrors would lower it, but the larger gate capacitance on the diode nodes costs THD at 1 kHz (the 4 x 6/20 PMOS mirrors in the design note *Floating resistor*).
