@@ -22,11 +22,11 @@ needed and suffices.
 The trim search picks entry 7 (code 20) at tt, and the thd bench runs there. At
 tt without mismatch (`signoff sim ... --samples 0`):
 
-| Trim entry | Code | THD, fd2ca03, 6 ms | THD, 4d0f2e6, 3 ms |
-|---|---|---|---|
-| 6 | 17 | 51.1 dB | 50.6 dB |
-| 7 (trimmed, thd bench) | 20 | 57.6 dB | 54.0 dB |
-| 8 | 23 | 53.8 dB | 51.5 dB |
+| Trim entry | Code | THD, fd2ca03, 6 ms | THD, 4d0f2e6, 3 ms | THD, fc896b5, 3 ms |
+|---|---|---|---|---|
+| 6 | 17 | 51.1 dB | 50.6 dB | 47.7 dB |
+| 7 (trimmed, thd bench) | 20 | 57.6 dB | 54.0 dB | 57.1 dB |
+| 8 | 23 | 53.8 dB | 51.5 dB | 54.1 dB |
 
 In the second run the trimmed entry has lost 3.6 dB against the first. The record length is not
 the cause: the thd bench's own deck of that run, run again by hand with a 6 ms record, gives
@@ -35,11 +35,16 @@ gives 57.590 dB, so the loss lies in the resistor's change between the two commi
 0.25 to 0.3 V below `vdda` by one wide folded source (20/20 in place of two 6/20 in series), the
 transmission-gate bypass, and the boost legs' own cascodes. With the fold that close to `vdda` the
 folded source and its copy work with little Vsd, so a difference between x and y that moves with
-the signal moves the copied current too. That is the first candidate, but no run has separated
-the three changes yet. In the first run one entry low cost 6.5 dB, in the second 3.4 dB. That is the cliff of the `vf` devices at the top of
-the swing, which the trimmed S only just clears at tt. The drop one entry high is
-not explained yet: a larger S should help the `vf` devices, so another term
-(the fold's common-mode dependence is a candidate) grows with the current.
+the signal moves the copied current too. That was the first candidate. Single-resistor decks later showed no static difference
+between the two resistors and about 1.4 dB at 1 kHz in the far terminal's current, and the lower
+vcp of the design note *THD under mismatch* brings the nominal part to 57.07 dB. In the first run one entry low cost 6.5 dB, in the second 3.4 dB. That is the cliff of the `vf` devices at the top of
+the swing, which the trimmed S only just clears at tt. The drop one entry high comes
+from the devices themselves: above the best VF the `vf` device and the `vss` device work at
+different overdrives and their curvatures part, which a single resistor shows with every copy
+error far below it (design note *THD under mismatch*). The third set (the thd_trim6 and thd_trim8 runs of `make crossings`
+on fc896b5, with the lower vcp of that note and the cascoded DAC of the design note *VF rail*) puts
+the trimmed entry on the cliff side of the best VF: one entry low costs 9.4 dB, one entry high
+3.0 dB.
 
 ## THD of the mismatch samples after the bias and DAC changes
 
@@ -48,6 +53,9 @@ In the sign-off run of commit c26f0f7 the eight mismatch samples at tt give 51.3
 gives 54.4 dB (`signoff sim signoff/kakri.toml thd --corner tt --samples 0` of commit a191999, whose
 netlists equal those of c26f0f7), against 54.0 dB before the changes. The new devices in `kakri_fres`
 and `kakri_vfgen` shift the sequence of mismatch draws, so these eight samples are other dies than
-those of the earlier run (worst 49.45 dB). The row stands in `signoff/pending`. Recorded attempts on
-it: none yet. The spread of 12 dB over eight samples at a nominal 54 dB says that the trimmed S sits
-close to the cliff of the `vf` devices, which the fold change above made worse.
+those of the earlier run (worst 49.45 dB). The spread of 12 dB over eight samples at a nominal 54 dB comes from two
+sources. The thd bench holds code 20, so a die with less VF at that code runs closer to the cliff of
+the `vf` devices (sample 4 has 47 mV less than the nominal part), and the PMOS mirrors of the
+resistor ran at the edge of saturation, so their copies lost gain over the swing. The design note
+*THD under mismatch* records the attempts and the fix (a lower vcp), after which the nominal part
+gives 57.07 dB and the worst of the eight samples 46.25 dB.
