@@ -252,3 +252,15 @@ netlist changed and none of them runs the sequencer.
 
 Recorded attempts on the mismatch row with this circuit: 1 (attempt 4 of this note). It is met on
 every sample.
+
+## Sign-off run of the merged circuit
+
+The sign-off run of commit d42426a, which holds this TRIM of 72 clocks and the lower vcp of the
+design note *THD under mismatch*, gives an error after `ready` of 1.08, 0.60 and 2.62 mV at tt,
+ss_cold and ff_hot, and 0.22 to 1.53 mV on the eight mismatch samples, which are new draws after
+the resistor's added devices. Settling at ff_hot reads 191.9 us in that run, against 172.5 us before.
+The waveform is the same as in the ff_hot run above, made on the resistor before the vcp change:
+`out` is 4.5 mV above its final level when BOOST ends, and the end of BOOST lifts it to 5.3 mV
+about 20 us later, so it sits at the edge of the 5 mV band (1% of the 0.5 V step) until 192 us after
+`en`. Which side of the edge it lands on moves with a tenth of a millivolt, so the settling figure at
+ff_hot can read 172.5 or 192 us for the same response. Both are within the 250 us limit.

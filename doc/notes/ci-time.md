@@ -126,3 +126,58 @@ machine's load. The 20-minute aim is still missed.
 The same run on commit d62c66a (only `signoff/pending` and documents changed), with nothing else on
 the machine, took 2324 s: `make test` 2321 s, of which the `spec` check 2162 s and the planted fault
 111 s. It ended SIGNOFF OPEN with the same figures.
+
+## Runs side by side
+
+A whole-circuit run slows down when other ngspice runs share the machine, even with a core to
+itself. One trim-search sweep at tt (`ngspice -b` on the search deck, pinned to one core) took about
+10 s with the machine otherwise idle and 25 to 46 s with six or seven other ngspice runs beside it.
+Most of that is reading the kit: ngspice's own timing (`rusage all`) put the subcircuit and parameter
+expansion at 24 to 32 s in the loaded case, against some 4 s alone. The transient part suffers too.
+A 40 us stretch of the wake deck at tt gave 28.2 s of device evaluation with about four runs beside
+it and 45.4 s with about six, for the same 2041 time points. Each whole-circuit run holds some
+830 MB, and every device instance carries its own copy of its kit model, so we take the runs to be
+limited by memory traffic rather than by the cores. Eight runs at once therefore give far less than
+eight times the work of one.
+
+Two clock-edge experiments on the same 40 us stretch did not help. A 1 MHz clock made of a tanh of
+a sine, with the same 2 ns edges and no breakpoints, cut the time points from 2041 to 1280 but
+raised the Newton iterations from 9885 to 11585 and the time from 37.8 to 46.2 s. A truncation
+tolerance of 10 in place of 7 changed nothing, since the steps after each edge are set by the
+breakpoint rule and not by the error estimate.
+
+## Result with one search session
+
+The trim search now keeps one ngspice session in pipe mode for all its sweeps, so the kit is read
+once a search in place of four or five times. The search at tt gives the same cutoffs to 1e-5 Hz,
+and the trim, wake and step benches at tt gave the same figures as before. The loop bench boosts the
+filter by altering a source, where `alterparam` and `reset` read the kit a second time (62 s in
+place of 78 s at tt, phase margins unchanged). The Python tests run beside the sign-off.
+
+`bash .ci/run` on a clean clone of commit d42426a with an empty HOME, alone on the machine, took
+2293 s for `make test`: the `spec` check 2148 s, the planted fault 144 s, the Python tests 62 s
+beside them. The resistor gained 24 devices in the same commit. The start and end of each run's
+folder give these times:
+
+| Runs | Each |
+|---|---|
+| trim, 3 | 86 to 148 s |
+| thd, 8 | 88 to 123 s |
+| wake, 3 | 975 to 1035 s |
+| wake_mismatch, 8 | 664 to 700 s |
+| step, 7 | 475 to 620 s |
+| noise, loop, startup, supply, pump, fres_dc | 34 to 257 s |
+
+The runs start in the order of the rows, and the specification's rows come first. The mismatch wake
+runs start some 6 minutes in and the step runs after them, 19 to 28 minutes in. A list schedule of
+these times on eight cores ends after 38 minutes. With the three wake runs, the mismatch runs and
+the step runs first it would end after 34, but the rows of the specification come first and their
+order is not the project's to change. The work itself, some 260 run-minutes at this load,
+is what keeps the check above 20 minutes.
+
+Recorded attempts on the 20-minute aim: three (bisection, the shorter records and the 1 pC charge
+tolerance, 83 minutes; KLU in every deck without `.noise`, 39 minutes; one search session, the loop
+bench and the tests beside the sign-off, 38 minutes). The aim stays unmet in `signoff/pending` with
+its best figure. What would cut the time further is less simulated time with the clock running, for
+example a wake deck whose second burst is a run of its own, and a machine whose memory keeps up with
+eight runs.

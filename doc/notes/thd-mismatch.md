@@ -89,3 +89,11 @@ The step run at ss_cold, 105 C was forced there with `--corner ss_cold --at vdd=
 ## What is left
 
 Sample 4 is now limited by its VF at code 20 (2.799 V), which the resistor cannot change: its cliff margin is S plus the `vss` device's threshold less the top of the swing. 52 dB on such a die needs a higher S at tt or a tighter VF at code 20. Without mismatch the trimmed entry now sits on the cliff side of the best VF: entries 6, 7 and 8 give 47.7, 57.1 and 54.1 dB (design note *Runs outside CI*). A die with less VF at the code therefore loses about three times as much as one with more. The other part is the output offset that the resistors' zero currents leave (26 mV on sample 5 of fc896b5). In the single-resistor deck the zero current of each copy path is 1.6 to 2.9 nA rms, and the terminal current 3.7 to 5.5 nA rms, which a lower vcp does not change. Larger mirrors would lower it, but the larger gate capacitance on the diode nodes costs THD at 1 kHz (the 4 x 6/20 PMOS mirrors in the design note *Floating resistor*).
+
+The sign-off run of commit d42426a (this resistor with the TRIM of 72 clocks) gives the same eight
+figures, 46.25 dB at worst, so the row is met and leaves `signoff/pending`.
+
+Note that the thd testbench holds every sample at the code trimmed on the nominal part, while each
+die is trimmed on its own at test. A die whose VF at code 20 is low also has a lower cutoff there,
+and the search would give it a higher entry, which moves it off the cliff. No run has checked how
+much of sample 4's loss that would take back.
