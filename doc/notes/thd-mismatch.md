@@ -94,6 +94,24 @@ The sign-off run of commit d42426a (this resistor with the TRIM of 72 clocks) gi
 figures, 46.25 dB at worst, so the row is met and leaves `signoff/pending`.
 
 Note that the thd testbench holds every sample at the code trimmed on the nominal part, while each
-die is trimmed on its own at test. A die whose VF at code 20 is low also has a lower cutoff there,
-and the search would give it a higher entry, which moves it off the cliff. No run has checked how
-much of sample 4's loss that would take back.
+die is trimmed on its own at test. A scratch command bench on commit 0fcdaf5, outside the project,
+ran the trim search on each of the eight samples at tt and then the thd deck at that sample's own
+entry, and the unchanged deck at code 20 beside it. The fixed-code figures equal those of the
+sign-off run, so the samples are the same dies.
+
+| Sample | Own entry | Search cutoff (Hz) | THD at own entry (dB) | THD at code 20 (dB) |
+|---|---|---|---|---|
+| 1 | 6 | 4016.1 | 56.8 | 52.3 |
+| 2 | 6 | 3955.1 | 51.5 | 57.6 |
+| 3 | 6 | 3956.3 | 52.9 | 55.0 |
+| 4 | 8 | 3991.6 | 51.0 | 46.2 |
+| 5 | 7 | 3978.6 | 50.3 | 50.3 |
+| 6 | 8 | 4069.2 | 55.9 | 48.1 |
+| 7 | 6 | 3980.3 | 52.2 | 57.8 |
+| 8 | 6 | 3952.9 | 52.0 | 53.3 |
+
+Trimmed on its own, sample 4 goes one entry up and gains 4.8 dB, and the worst of the eight is
+50.3 dB (sample 5, whose own entry is 7). The dies that the search moves down lose up to 6 dB, since
+the lower entry sits nearer the cliff. The sign-off row still judges the fixed code, which is the
+harder case. A thd testbench that trims each sample first would judge the part as it is shipped, at
+the cost of eight more searches in CI, and the 52 dB aim would still be missed by 1.7 dB.
