@@ -227,7 +227,9 @@ def search(folder, header, netlist, table):
 
         def cutoff_of(entry):
             name = f"search{entry}"
-            session.run(search_lines(table[entry], name))
+            # A sweep whose operating point fails makes no plot, so the last plot goes
+            # with each sweep, and such a sweep then writes no file rather than the one before.
+            session.run(search_lines(table[entry], name) + ["destroy all"])
             return cutoff(folder, name)[2]
 
         best, found, tried = nearest_entry(cutoff_of, len(table))
