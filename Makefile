@@ -4,7 +4,6 @@ CONFIG := signoff/kakri.toml
 CORNER ?= tt
 BENCHES := trim step wake wake_mismatch thd noise supply sleep loop startup pump fres_dc headroom
 JOBS ?= $(shell nproc)
-TRIM_TABLE := $(CURDIR)/rtl/kakri_trim.hex
 SIM := build/signoff/sim
 
 .PHONY: all sim rtl test pytest signoff pending crossings clean
@@ -13,9 +12,12 @@ all: sim
 
 rtl: build/rtl/kakri_seq.vvp
 
-build/rtl/kakri_seq.vvp: rtl/kakri_seq.sv rtl/kakri_trim.hex
+build/rtl/kakri_seq.vvp: rtl/kakri_seq.sv rtl/kakri_trim_table.svh
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ -P kakri_seq.TRIM_TABLE=\"$(TRIM_TABLE)\" rtl/kakri_seq.sv
+	iverilog -g2012 -Wall -I rtl -o $@ rtl/kakri_seq.sv
+
+rtl/kakri_trim_table.svh: rtl/kakri_trim.hex rtl/trim_table_sv.py
+	python3 rtl/trim_table_sv.py
 
 # Every bench runs, side by side, whatever another one misses; the status file keeps
 # each exit code, and the summary prints the figures and ends with the rows missed.

@@ -9,7 +9,6 @@
 // trim interval and raises ready. The table's trim code is on dac for the whole
 // burst, boost included.
 module kakri_seq #(
-    parameter string TRIM_TABLE = "kakri_trim.hex",
     parameter int PRECHARGE_CYCLES = 12,
     parameter int JOIN_CYCLES = 15,
     parameter int BOOST_CYCLES = 140,
@@ -37,8 +36,7 @@ module kakri_seq #(
         READY
     } state_t;
 
-    logic [5:0] trim_table [16];
-    initial $readmemh(TRIM_TABLE, trim_table);
+    `include "kakri_trim_table.svh"
 
     // clear
     logic clear;
@@ -118,6 +116,6 @@ module kakri_seq #(
 
     // The code must be on dac from the rise of en, so the precharge and the boost
     // both see the trimmed VF; only the clear takes it away.
-    assign dac = clear ? 6'd0 : trim_table[trim];
+    assign dac = clear ? 6'd0 : trim_code(trim);
 
 endmodule
