@@ -133,7 +133,11 @@ A whole-circuit run slows down when other ngspice runs share the machine, even w
 itself. One trim-search sweep at tt (`ngspice -b` on the search deck, pinned to one core) took about
 10 s with the machine otherwise idle and 25 to 46 s with six or seven other ngspice runs beside it.
 Most of that is reading the kit: ngspice's own timing (`rusage all`) put the subcircuit and parameter
-expansion at 24 to 32 s in the loaded case, against some 4 s alone. The transient part suffers too.
+expansion at 24 to 32 s in the loaded case, against some 4 s alone. That holds for ngspice started by
+hand only. The sign-off's own runs read the kit in ngspice's HSPICE compatibility mode (their logs say
+"Compatibility modes selected: hs a"), which keeps one model bin for each device instance in place of
+all 56 of the 5 V NMOS. Eight hand runs of the same 40 us wake stretch at once spent 38 to 46 s on the
+expansion without that mode and 3.3 to 3.5 s with it, and their AC cutoffs agree to 1e-7. The transient part suffers too.
 A 40 us stretch of the wake deck at tt gave 28.2 s of device evaluation with about four runs beside
 it and 45.4 s with about six, for the same 2041 time points. Each whole-circuit run holds some
 830 MB, and every device instance carries its own copy of its kit model, so we take the runs to be
@@ -181,3 +185,52 @@ bench and the tests beside the sign-off, 38 minutes). The aim stays unmet in `si
 its best figure. What would cut the time further is less simulated time with the clock running, for
 example a wake deck whose second burst is a run of its own, and a machine whose memory keeps up with
 eight runs.
+
+## Where a shorter check would have to come from
+
+The sign-off run of 159f7d6 spent 244 run-minutes: the eight mismatch wake runs 91, the seven step
+runs 59, the three wake runs 48, and everything else 46. A 20-minute check on eight cores leaves at
+most 160, and the runs that simulate the whole circuit with the clock running are 81% of the total.
+The measurements below were made on the 40 us stretch of the wake deck at tt described above (`en`
+rising at 10 us), with ngspice in the sign-off's compatibility mode, each pinned to a core. The time
+points and Newton iterations do not depend on what else runs on the machine, so they are the figures
+to compare.
+
+| Variant | Time points | Iterations |
+|---|---|---|
+| the deck as it is | 2366 | 10161 |
+| clock held low (nothing switches, the sequencer stops) | 229 | 1585 |
+| clock to the sequencer only, the pump's clock pin held low | 1317 | 5028 |
+| the same with a soft clock (tanh of 3 sin) to the sequencer | 259 | 2564 |
+| a smooth clock with 2 ns edges (tanh of 175 sin) to both | 1681 | 11777 |
+| clock edges of 10 ns in place of 2 ns | 2276 | 10517 |
+| plate drivers a quarter of their width | 2022 | 8939 |
+| clock made by an XSPICE oscillator, to the pump through a bridge | 1783 | 8663 |
+| both of the last two | 1624 | 8140 |
+| both, with chgtol = 1e-11 | 1269 | 6917 |
+| sequencer on the oscillator, a 250 kHz clock on the pump's pin | 842 | 4239 |
+| method = gear | 2926 | 11756 |
+| vntol = 1e-5 | 2366 | 10027 |
+
+Each clock edge costs about 36 time points. Half of them come from ngspice's breakpoint rule, which
+cuts the step to a tenth of the last one at both ends of each source edge and then lets it grow by
+at most two a step. The other half follow the pump's own switching. A clock that reaches only the
+sequencer, with no breakpoints, costs almost nothing, so the analog side's 1 MHz edges are the whole
+cost. A pump clocked at a quarter of the clock would cut the iterations by 2.4 times, but at the
+same output resistance it needs flying capacitors four times larger, and holding the VF ripple bound
+of the architecture (section VF rail) at a 500 kHz ripple needs a reservoir near 120 pF in place of
+20 pF. That is a larger and worse circuit for the sake of the check, and it was not built. The bench
+and option changes that keep the circuit save 20% of the iterations together, 32% with the looser
+charge tolerance, whose figures were not compared. Applied to the transient runs they would leave
+about 205 run-minutes in all, or 180 with the looser tolerance, still above 160.
+
+The operating points of the trim search are the next cost, about 2400 Newton iterations each (7.7 s
+alone at tt). Direct iteration fails even with itl1 = 1000, and gmin stepping does the work. With a
+`.nodeset` of every node from the same code's own solution the point takes 5 iterations, but from a
+neighbouring code's solution (code 4 to codes 5 and 20) it takes 1791 to 2262, so a solution can't
+simply be carried from one sweep to the next. The cause was not found. The searches' share of the
+check is about 21 run-minutes, so even a search that never stepped gmin would not close the gap.
+
+None of these was taken into the benches: together they do not bring the check within 20 minutes,
+and the one that would changes the circuit for the worse. `ci_time` stays in `signoff/pending` with
+its best figure.
