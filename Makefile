@@ -2,7 +2,7 @@
 
 CONFIG := signoff/kakri.toml
 CORNER ?= tt
-BENCHES := trim step wake wake_mismatch thd noise supply sleep loop startup pump fres_dc headroom
+BENCHES := trim step wake wake_mismatch thd noise supply sleep loop startup pump fres_dc headroom logic
 JOBS ?= $(shell nproc)
 SIM := build/signoff/sim
 

@@ -78,7 +78,9 @@ entry says so and the part stands in ``signoff/pending``.
      - blocks the reset test and start-up
      - a ``vddl`` power-on clear in ``kakri_shift`` clears ``kakri_seq``; the state machine has a default
        branch to IDLE
-     - ``startup`` ramps both supplies with ``en`` high; the Icarus reset test is not built yet (pending)
+     - ``startup`` ramps both supplies with ``en`` high; the logic bench's reset test in Icarus holds
+       ``por`` with ``en`` high from the start and counts every output bit left X or Z after it
+       (``logic_reset``)
    * - 10
      - THD at typical sits on a cliff: at S = 1.20 V the ``vf`` device cuts off above 2.0 V, and a 3% low
        trim drops THD from about -53 dB to -45 dB.
@@ -118,7 +120,8 @@ entry says so and the part stands in ``signoff/pending``.
      - blocks the static benches
      - ``run`` from ``kakri_seq``, set on entering BOOST and cleared by ``en`` low or the power-on clear;
        static decks drive it high
-     - ``trim`` and ``loop`` print the DC level of ``out``; the logic bench is not built yet (pending)
+     - ``trim`` and ``loop`` print the DC level of ``out``; the logic bench checks that ``run`` rises once
+       per burst and holds until ``en`` falls or ``por`` is asserted (``logic_bench``)
    * - 16
      - A 16-entry table on a plain 6-bit DAC cannot step below 5.1% over 0.73x to 1.35x.
      - low
@@ -158,7 +161,8 @@ A second reading of the architecture and the specification raised three more cas
      - blocks BOOST and the precharge
      - ``kakri_seq`` puts the table's code on ``dac`` from the rise of ``en`` until ``en`` falls, and
        leaving BOOST changes only ``boost``
-     - ``wake`` (the whole circuit with the RTL); the logic bench is not built yet (pending)
+     - ``wake`` (the whole circuit with the RTL); the logic bench checks ``dac`` against the table at every
+       clock of all 16 entries, and that leaving BOOST changes only ``boost`` (``logic_bench``)
 
 The first whole circuit was then reviewed from its netlists, its sign-off run and the wake waveforms
 at every corner. Cases 20 to 29 are the result, and the architecture was changed for them (VF rail,
@@ -235,7 +239,8 @@ Boost, Wake-up sequence, CI time).
      - blocks settling at ss_cold
      - one definition: ``run`` rises ``JOIN_CYCLES`` clocks after ``boost``, and the JOIN time comes out
        of the 250 us settling budget
-     - ``wake`` prints ``join_us``; the logic bench is not built yet (pending)
+     - ``wake`` prints ``join_us``; the logic bench checks that ``boost`` rises exactly ``JOIN_CYCLES``
+       clocks before ``run`` (``logic_bench``)
    * - 28
      - Noise at ff_hot was 146.8 uVrms against 150, and the kit gives a fully-on nfet_g5v0d10v5 negative
        thermal noise, so a switch in a noisy path could hide real noise.

@@ -69,9 +69,24 @@ microseconds as the op-amp wakes up (design note *Op-amp and level shifters*). `
 first burst, and the end of BOOST lifts it by about 1 mV, so it sits at the edge of the 5 mV band
 until 192 us after `en` (design note *Boosted settling at ss_cold*).
 
-Not built yet, and listed in `signoff/pending`: the Python model and its agreement row, the logic bench, reset test and
-OpenROAD flow of `kakri_seq`, the drawn floating resistor, and the model, layout and logic faults. The op-amp
-compensation fault (`tests/faults/opamp_compensation.patch`) is caught by the stability row.
+The sequencer has a bench of its own in Icarus, `logic` (`tb/logic.py` around the testbench
+`tb/kakri_seq_tb.sv`). The testbench counts clocks against the architecture's Wake-up sequence, with
+the counts taken from the instance's parameters and the codes read from `rtl/kakri_trim.hex`. It runs
+a burst at each of the 16 trim entries, drops `en` in every step and raises it again, holds `bias_ok`
+low, raises it late or pulses it, and asserts `por` with `en` high. Every failed check is printed with
+its time, and the total is `failures`. The reset test starts from unknown registers with `en` high
+and `por` asserted, and counts the output bits that are X or Z at each clock after `por` falls
+(`unknown_outputs`). Note that the synchroniser does not filter `bias_ok`. A pulse that a rising clock
+edge samples is taken as good however short it is, and one between two edges is never seen. With
+`--netlist FILE` the same testbench runs on a sky130_fd_sc_hd netlist of `kakri_seq`, with the counts
+read from the RTL source. Both figures are 0 on the RTL (`signoff sim signoff/kakri.toml logic`, under
+a second), and on a netlist that Yosys and ABC mapped to the tt Liberty outside CI.
+
+Not built yet, and listed in `signoff/pending`: the Python model and its agreement row, the
+OpenROAD flow of `kakri_seq`, the drawn floating resistor, and the model and layout faults. The op-amp
+compensation fault (`tests/faults/opamp_compensation.patch`) is caught by the stability row, and the
+sequencer fault (`tests/faults/bias_sync_stage.patch`, which reads `bias_ok` from the first stage of
+its synchroniser) by the logic bench's row, with three failed checks.
 
 ## Use
 
@@ -81,6 +96,7 @@ compensation fault (`tests/faults/opamp_compensation.patch`) is caught by the st
 | `make test` | runs the Python tests beside `signoff run signoff/kakri.toml`, then prints both results and `signoff/pending` |
 | `make crossings` | the runs outside CI at the crossings of the specification's ranges (design note *Runs outside CI*) |
 | `python3 tb/plot_wake.py RUN PICTURE.png` | plots `out`, A, B, `vf`, `vfh` and the sequencer's edges of a wake run folder |
+| `python3 tb/logic.py --netlist FILE` | runs the sequencer's testbench on a gate-level netlist (sky130_fd_sc_hd cells, `PDK_ROOT` set) in place of the RTL |
 
 `make test` is the test command that CI runs (`.ci/run`, which first installs
 the pinned Python packages of `requirements.txt` and, from Debian's packages,
@@ -123,7 +139,7 @@ that list.
 |---|---|
 | ip/ | one analog block a file as a SPICE subcircuit, and the analog top `kakri_analog`. `kakri_opamp`, `kakri_bias`, `kakri_shift`, `kakri_pump` and `kakri_analog` are hand-written; `kakri_fres` and `kakri_vfgen`, whose stacks and units repeat, are typed out by the scripts beside them |
 | rtl/ | the sequencer `kakri_seq` and its trim table |
-| tb/ | benches (ngspice decks, the trim search, the step and wake-up runs), the measurement module and the wake plot; tb/crossings/ holds runs outside CI (`make crossings`) |
+| tb/ | benches (ngspice decks, the trim search, the step and wake-up runs, the sequencer's testbench), the measurement module and the wake plot; tb/crossings/ holds runs outside CI (`make crossings`) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, planted faults |
 | doc/ | the design review (doc/design_review.rst) and the design notes (doc/notes/), one for each block and each design failure outside a block |
