@@ -112,7 +112,7 @@ def main(argv):
     output = simulate(folder, build(folder, netlists))
     values = figures(output)
 
-    # the checks that failed, then the figures; a failed check carries no '=' sign
+    # A failed check's line has no '=', so the two figures are all that signoff reads.
     for line in output.splitlines():
         if line.strip() and not any(re.match(rf"{name}\b", line.strip()) for name in FIGURES):
             print(line)
