@@ -3,11 +3,11 @@
 // Wake-up sequencer of the KAKRI filter. While en is low, or while the power-on
 // clear is asserted, everything is held cleared and the analog part sleeps. After
 // en rises we synchronise it, wait for the bias to report good and give the VF
-// precharge a few clocks. Boost then rises while the clamps still hold, so the
-// boost legs join their mirror nodes at rest, and run follows a fixed count later.
-// The filter settles boosted for a fixed count, drops the boost, waits out the
-// trim interval and raises ready. The table's trim code is on dac for the whole
-// burst, boost included.
+// precharge a few clocks, with bias_ok held high throughout. Boost then rises while
+// the clamps still hold, so the boost legs join their mirror nodes at rest, and run
+// follows a fixed count later. The filter settles boosted for a fixed count, drops
+// the boost, waits out the trim interval and raises ready. The table's trim code is
+// on dac for the whole burst, boost included.
 module kakri_seq #(
     parameter int PRECHARGE_CYCLES = 12,
     parameter int JOIN_CYCLES = 15,
@@ -27,7 +27,6 @@ module kakri_seq #(
 
     typedef enum logic [2:0] {
         IDLE,
-        SYNC,
         WAIT_BIAS,
         PRECHARGE,
         JOIN,
@@ -56,9 +55,12 @@ module kakri_seq #(
         end
     end
 
-    logic en_synced;
+    // The state machine leaves its clear on a clock edge, through the en synchroniser, so
+    // no register sees en or por come free just ahead of an edge. Those two clocks are
+    // the SYNC step of the sequence.
+    logic released;
     logic bias_synced;
-    assign en_synced   = en_sync[1];
+    assign released    = en_sync[1];
     assign bias_synced = bias_sync[1];
 
     // next state
@@ -72,7 +74,6 @@ module kakri_seq #(
         count_done = 1'b0;
         case (state)
             IDLE:      count_done = 1'b1;
-            SYNC:      count_done = en_synced;
             WAIT_BIAS: count_done = bias_synced;
             PRECHARGE: count_done = count == 8'(PRECHARGE_CYCLES - 1);
             JOIN:      count_done = count == 8'(JOIN_CYCLES - 1);
@@ -84,8 +85,7 @@ module kakri_seq #(
         if (count_done) begin
             count_next = '0;
             case (state)
-                IDLE:      state_next = SYNC;
-                SYNC:      state_next = WAIT_BIAS;
+                IDLE:      state_next = WAIT_BIAS;
                 WAIT_BIAS: state_next = PRECHARGE;
                 PRECHARGE: state_next = JOIN;
                 JOIN:      state_next = BOOST;
@@ -95,11 +95,18 @@ module kakri_seq #(
             endcase
         end
         if (state == READY) count_next = count;
+
+        // A bias_ok that drops during the precharge was a glitch: wait for it again and
+        // count the precharge afresh.
+        if (state == PRECHARGE && !bias_synced) begin
+            state_next = WAIT_BIAS;
+            count_next = '0;
+        end
     end
 
     // state, counter and outputs
-    always_ff @(posedge clk or posedge clear) begin
-        if (clear) begin
+    always_ff @(posedge clk or negedge released) begin
+        if (!released) begin
             state <= IDLE;
             count <= '0;
             run   <= 1'b0;

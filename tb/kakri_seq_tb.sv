@@ -72,9 +72,10 @@ module kakri_seq_tb;
 
     // expected sequence
 
-    // SYNC is left on the clock after the en synchroniser fills, and WAIT_BIAS one clock later
-    // at the earliest, or on the clock after the bias_ok synchroniser fills. bias_clock is the
-    // first clock to sample bias_ok high, which then stays high or arrives while WAIT_BIAS waits.
+    // The state machine leaves its clear once the en synchroniser fills and enters WAIT_BIAS on
+    // the next clock. PRECHARGE starts one clock later at the earliest, or on the clock after the
+    // bias_ok synchroniser fills. bias_clock is the first clock to sample bias_ok high, which then
+    // stays high or arrives while WAIT_BIAS waits.
     function automatic int precharge_start(input int bias_clock);
         int by_en;
         int by_bias;
@@ -389,9 +390,9 @@ module kakri_seq_tb;
         lower_en("WAIT_BIAS");
         stay_cleared(3, "outputs stay cleared while en is low");
 
-        // The synchroniser does not filter bias_ok. A pulse that no rising edge samples is
-        // never seen, and one that an edge samples, however short, passes both stages and is
-        // taken as good, with the same counts as a level.
+        // A bias_ok pulse that no rising edge samples is never seen. One that an edge samples
+        // reaches the state machine, but a bias_ok that drops before the precharge count ends
+        // sends it back to WAIT_BIAS, so each of these bursts starts from the late rise.
         raise_en("bias_ok pulse between clock edges, then a late rise", 13);
         clocks(PULSE_CLOCK);
         bias_pulse(50.0, 400.0);
@@ -400,16 +401,30 @@ module kakri_seq_tb;
         finish_burst(13, LATE_CLOCK + 1);
 
         bias_ok = 1'b0;
-        raise_en("one-clock bias_ok pulse", 14);
+        raise_en("one-clock bias_ok pulse, then a late rise", 14);
         clocks(PULSE_CLOCK);
         bias_pulse(0.0, 1000.0);
-        finish_burst(14, PULSE_CLOCK + 1);
+        clocks(LATE_CLOCK - PULSE_CLOCK - 1);
+        bias_ok = 1'b1;
+        finish_burst(14, LATE_CLOCK + 1);
 
-        raise_en("bias_ok pulse of 400 ns across a clock edge", 15);
+        bias_ok = 1'b0;
+        raise_en("bias_ok pulse of 400 ns across a clock edge, then a late rise", 15);
         clocks(PULSE_CLOCK);
         bias_pulse(550.0, 400.0);
-        finish_burst(15, PULSE_CLOCK + 1);
+        clocks(LATE_CLOCK - PULSE_CLOCK - 1);
         bias_ok = 1'b1;
+        finish_burst(15, LATE_CLOCK + 1);
+
+        bias_ok = 1'b0;
+        raise_en("bias_ok dropping halfway through the precharge, then a late rise", 1);
+        clocks(PULSE_CLOCK);
+        bias_ok = 1'b1;
+        clocks(SYNC_STAGES + precharge_cycles / 2);
+        bias_ok = 1'b0;
+        clocks(LATE_CLOCK - PULSE_CLOCK - SYNC_STAGES - precharge_cycles / 2);
+        bias_ok = 1'b1;
+        finish_burst(1, LATE_CLOCK + 1);
 
         // power-on clear with en high, in BOOST and in READY
         raise_en("por asserted in BOOST", 2);

@@ -76,8 +76,9 @@ a burst at each of the 16 trim entries, drops `en` in every step and raises it a
 low, raises it late or pulses it, and asserts `por` with `en` high. Every failed check is printed with
 its time, and the total is `failures`. The reset test starts from unknown registers with `en` high
 and `por` asserted, and counts the output bits that are X or Z at each clock after `por` falls
-(`unknown_outputs`). Note that the synchroniser does not filter `bias_ok`. A pulse that a rising clock
-edge samples is taken as good however short it is, and one between two edges is never seen. With
+(`unknown_outputs`). A `bias_ok` pulse between two clock edges is never seen. One that an edge samples
+reaches the state machine, but `bias_ok` must stay high through the precharge count, or the
+sequencer goes back to waiting for it. With
 `--netlist FILE` the same testbench runs on a sky130_fd_sc_hd netlist of `kakri_seq`, with the counts
 read from the RTL source. Both figures are 0 on the RTL (`signoff sim signoff/kakri.toml logic`, under
 a second), and on a netlist that Yosys and ABC mapped to the tt Liberty outside CI.
@@ -86,7 +87,7 @@ Not built yet, and listed in `signoff/pending`: the Python model and its agreeme
 OpenROAD flow of `kakri_seq`, the drawn floating resistor, and the model and layout faults. The op-amp
 compensation fault (`tests/faults/opamp_compensation.patch`) is caught by the stability row, and the
 sequencer fault (`tests/faults/bias_sync_stage.patch`, which reads `bias_ok` from the first stage of
-its synchroniser) by the logic bench's row, with three failed checks.
+its synchroniser) by the logic bench's row, with four failed checks.
 
 ## Use
 
