@@ -307,3 +307,20 @@ Boost, Wake-up sequence, CI time).
      - blocks ``ready_error_mismatch``
      - TRIM of 72 clocks, so ``ready`` rises 244 us after ``en``, inside the settling budget
      - the project row ``ready_error_mismatch`` (design note *Boosted settling at ss_cold*, attempt 4)
+   * - 36
+     - The sequencer's state register and outputs were cleared straight from ``por | ~en``, and ``en``
+       is asynchronous. Synthesis re-encodes the state machine one-hot, so the first edge after
+       ``en`` rises changes two flip-flops, and a recovery miss on one of them leaves no state set:
+       ``ready`` would stay low until ``en`` falls.
+     - blocks ``ready`` on silicon, unseen in simulation
+     - the state machine is cleared by the ``en`` synchroniser's output, asserted at once and released
+       on a clock edge; its two clocks are the SYNC step, so every count from ``en`` is unchanged
+     - ``logic`` (every count from ``en``, reset test), and the flow's recovery and removal checks
+       (design note *Sequencer reset release and bias_ok glitches*)
+   * - 37
+     - A ``bias_ok`` pulse that one clock edge sampled started the precharge and the burst, so a
+       start-up glitch of the bias detector could wake the filter on a bias that was not there yet.
+     - degrades the wake-up from a slow bias
+     - ``bias_ok`` must stay high through the precharge count, or the sequencer goes back to WAIT_BIAS
+     - ``logic`` (pulses between edges, for one clock, across an edge, and a drop halfway through the
+       precharge, each followed by a late rise)
