@@ -2,11 +2,11 @@
 
 CONFIG := signoff/kakri.toml
 CORNER ?= tt
-BENCHES := trim step wake wake_mismatch thd noise supply sleep loop startup pump fres_dc headroom
+BENCHES := trim step wake wake_mismatch thd noise supply sleep loop startup pump fres_dc headroom flow
 JOBS ?= $(shell nproc)
 SIM := build/signoff/sim
 
-.PHONY: all sim rtl test pytest signoff pending crossings clean
+.PHONY: all sim rtl test pytest signoff pending crossings flow layout-picture clean
 
 all: sim
 
@@ -49,6 +49,15 @@ crossings: rtl
 	signoff sim tb/crossings/crossings.toml trim --corner ff_hot_passives_high --out build/signoff/crossings-trim
 	signoff sim tb/crossings/crossings.toml thd_trim6 --corner tt --samples 0 --out build/signoff/crossings-thd6
 	signoff sim tb/crossings/crossings.toml thd_trim8 --corner tt --samples 0 --out build/signoff/crossings-thd8
+
+# The sequencer through the OpenROAD flow by hand, in build/flow, and the picture of its
+# routed block in doc/
+flow: rtl/kakri_trim_table.svh
+	python3 flow/run_flow.py
+
+layout-picture:
+	klayout -zz -r flow/layout_png.py -rd gds=build/flow/results/sky130hd/kakri_seq/base/6_final.gds \
+	    -rd png=doc/kakri_seq_layout.png
 
 pytest:
 	python3 -m pytest -q tests
