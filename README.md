@@ -69,9 +69,29 @@ microseconds as the op-amp wakes up (design note *Op-amp and level shifters*). `
 first burst, and the end of BOOST lifts it by about 1 mV, so it sits at the edge of the 5 mV band
 until 192 us after `en` (design note *Boosted settling at ss_cold*).
 
-Not built yet, and listed in `signoff/pending`: the Python model and its agreement row, the logic bench, reset test and
-OpenROAD flow of `kakri_seq`, the drawn floating resistor, and the model, layout and logic faults. The op-amp
+Not built yet, and listed in `signoff/pending`: the Python model and its agreement row, the logic bench and reset test
+of `kakri_seq`, the drawn floating resistor, and the model, layout and logic faults. The op-amp
 compensation fault (`tests/faults/opamp_compensation.patch`) is caught by the stability row.
+
+## Sequencer layout
+
+`kakri_seq` goes through the kit's stock OpenROAD flow on sky130hd (`flow/`), timed at a slow
+corner (ss, 1.60 V, -40 C) and a fast one (ff, 1.95 V, -40 C) with a 5% derate, and routed to
+GDS. The figures below are from the `flow` bench (`signoff sim signoff/kakri.toml flow`) on
+commit 1e8119a, 2026-12-25. The same bench then runs the logic testbench on the routed netlist.
+The constraints, the choice of corners and the failures met on the way are in the design note
+*Sequencer through the OpenROAD flow*.
+
+| Row | Limit | Slow | Fast | Status |
+|---|---|---|---|---|
+| Worst setup slack (ns) | at least 0 | 17.25 | 19.28 | met |
+| Worst hold slack (ns) | at least 0 | 0.81 | 0.100 | met |
+
+Detailed routing ends with no DRC error and no antenna violation, against a limit of 0. The block
+is 62.8 um square (3943 um2) and holds 188 cells (46 of them well taps, fill cells not counted),
+1414 um2 of cell area.
+
+![Routed kakri_seq](doc/kakri_seq_layout.png)
 
 ## Use
 
@@ -81,6 +101,8 @@ compensation fault (`tests/faults/opamp_compensation.patch`) is caught by the st
 | `make test` | runs the Python tests beside `signoff run signoff/kakri.toml`, then prints both results and `signoff/pending` |
 | `make crossings` | the runs outside CI at the crossings of the specification's ranges (design note *Runs outside CI*) |
 | `python3 tb/plot_wake.py RUN PICTURE.png` | plots `out`, A, B, `vf`, `vfh` and the sequencer's edges of a wake run folder |
+| `make flow` | runs `flow/run_flow.py` by hand, the OpenROAD flow of `kakri_seq` in `build/flow` and the logic testbench on its routed netlist |
+| `make layout-picture` | draws `doc/kakri_seq_layout.png` from the GDS in `build/flow` with KLayout |
 
 `make test` is the test command that CI runs (`.ci/run`, which first installs
 the pinned Python packages of `requirements.txt` and, from Debian's packages,
@@ -94,9 +116,10 @@ row settling_stretch); the step bench exited 1 for its missed row. The wake benc
 `signoff/pending`.
 
 The project needs these tools on the path: ngspice (45, with XSPICE and its
-Icarus co-simulation library), Icarus Verilog, Yosys, GNU make, Python 3.11
-with the packages in `requirements.txt`, the sky130A PDK under `$PDK_ROOT`,
-and `signoff`, the project's sign-off command. `signoff` judges every row of
+Icarus co-simulation library), Icarus Verilog, Yosys (with read_slang), OpenROAD,
+KLayout, GNU make, Python 3.11 with the packages in `requirements.txt`, the
+sky130A PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME`, and
+`signoff`, the project's sign-off command. `signoff` judges every row of
 the specification at every corner, and only a run whose last line reads
 SIGNOFF PASS is signed off. Rows, cells and faults that are not met or not
 built yet are listed in `signoff/pending`, with their reasons, and CI prints
@@ -123,7 +146,8 @@ that list.
 |---|---|
 | ip/ | one analog block a file as a SPICE subcircuit, and the analog top `kakri_analog`. `kakri_opamp`, `kakri_bias`, `kakri_shift`, `kakri_pump` and `kakri_analog` are hand-written; `kakri_fres` and `kakri_vfgen`, whose stacks and units repeat, are typed out by the scripts beside them |
 | rtl/ | the sequencer `kakri_seq` and its trim table |
+| flow/ | the OpenROAD flow of `kakri_seq` (configuration, constraints, the script that runs it, the layout picture's script) |
 | tb/ | benches (ngspice decks, the trim search, the step and wake-up runs), the measurement module and the wake plot; tb/crossings/ holds runs outside CI (`make crossings`) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, planted faults |
-| doc/ | the design review (doc/design_review.rst) and the design notes (doc/notes/), one for each block and each design failure outside a block |
+| doc/ | the design review (doc/design_review.rst), the design notes (doc/notes/), one for each block and each design failure outside a block, and the picture of the routed sequencer |

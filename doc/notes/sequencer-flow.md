@@ -1,0 +1,89 @@
+# Sequencer through the OpenROAD flow
+
+`kakri_seq` goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd)
+from its SystemVerilog to a routed GDS. `flow/run_flow.py` runs the flow's own Makefile on
+`flow/config.mk` in a folder of its own (`build/flow` by hand, the run folder under the `flow`
+bench), reads the figures from the flow's final reports and then runs the logic testbench on the
+routed netlist. Yosys reads the RTL through read_slang, with `rtl/` on the include path for the
+trim table.
+
+## Corners
+
+The logic runs from `vddl`, 1.62 to 1.98 V, over -40 to 105 C. The kit's Liberty comes at fixed
+points, so we take the nearest ones on the safe side. At 1.60 V the cells are 15 to 20% slower at
+-40 C than at 100 C (inverter and buffer delays read from the two files), and at 1.95 V the
+registers' clock-to-output delay is shortest at -40 C. Both corners therefore sit at the cold end.
+
+| Corner | Liberty | Used for |
+|---|---|---|
+| slow | sky130_fd_sc_hd__ss_n40C_1v60 | setup, 20 mV below the lowest `vddl` |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 | hold, 30 mV below the highest `vddl` |
+
+The flow repairs hold with a margin of 0.1 ns, which covers the 30 mV between 1.95 V and 1.98 V
+(a few picoseconds on a register). Every check carries a 5% derate, early and late.
+
+## Constraints
+
+The clock is the 1 MHz `clk`. Its 2 ns edge is a full-swing ramp (as in the wake deck), which the
+Liberty's 20% to 80% thresholds read as 1.2 ns. Only `ready` goes to clocked logic. Every other
+port either has no phase to `clk` or drives the analog blocks, so those paths get a bound of
+20 ns in place of a check against the clock, and no hold check.
+
+| Port | Source or load | Constraint |
+|---|---|---|
+| `en`, `por` | asynchronous clear of every register | 20 ns bound, no hold or removal check |
+| `bias_ok` | analog bias, through a two-stage synchroniser | 20 ns bound, no hold check |
+| `trim[3:0]` | static, set once at trim, reaches only `dac` | 20 ns bound, no hold check |
+| `run`, `boost`, `dac[5:0]` | level shifters into the analog blocks | 20 ns bound, no hold check |
+| `ready` | the chip's logic, sampled on `clk` | output delay of half the period, and 0 for hold |
+
+The release of the clear is not timed, because `en` has no phase to `clk`. It is safe in any
+cycle because on the first edge after the release only the synchronisers' first stages and
+`state[0]` can change (IDLE is 0 and SYNC is 1 in the RTL). A register that misses that edge
+takes it on the next one.
+
+## Results
+
+From the `flow` bench (`signoff sim signoff/kakri.toml flow`) on commit 1e8119a, 2026-12-25, with
+the flow on two cores. Runs by hand on three cores gave the same figures.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Worst setup slack (ns) | 17.25 | 19.28 |
+| Worst hold slack (ns) | 0.81 | 0.100 |
+
+The worst setup path is the 20 ns bound from `trim` to `dac[3]`. Detailed routing ends with no
+DRC error and no antenna violation. The block is 62.8 um square (3943 um2) and holds 188 cells:
+18 registers, 99 logic cells, 22 buffers that the flow added (18 of them delay cells for hold),
+3 clock buffers and 46 well taps, 1414 um2 in all, with fill cells not counted. The bench takes
+about 70 s.
+
+## Failures on the way
+
+### Static trim timed against the clock
+
+The first constraints gave `trim` an input delay of half the period, as if it came from a
+register on `clk`, and bounded the paths into `dac` by 20 ns. `trim` reaches `dac` only through
+the table, so that path started 500 ns into the cycle against a 20 ns bound, and the first run
+ended with a setup slack of -482 ns. `trim` is static, so the fix was to drop its input delay and
+give it the same 20 ns bound as the other ports without a clock.
+
+### Clock edge above the cells' slew limit
+
+The first constraints put the architecture's 2 ns edge on `clk` as a 2 ns transition. The flow
+then reported a slew of 2.0 ns on the input of the clock tree's root buffer against its 1.5 ns
+limit at the slow corner. The 2 ns is the whole ramp, and the Liberty measures transitions from
+20% to 80%, so the constraint now gives 1.2 ns and the check passes.
+
+### One-hot state code and the release of the clear
+
+In the first routed netlist Yosys had recoded the state machine one-hot (23 registers, and
+`state[0]` a flip-flop set by the clear). Leaving IDLE then moves two registers on the same edge,
+the IDLE bit down and the SYNC bit up. When `en` rises close to a clock edge, one of the two can
+leave its clear in time for that edge and the other not. A scratch gate-level run of the
+synthesised one-hot netlist in Icarus held the SYNC register low as if it had missed the first
+edge. Every state register then stayed low, and `ready` was still low 400 clocks later, so the
+sequencer would wait until `en` fell again. (With the IDLE register held high instead, it
+returned to SYNC.) Because the release is asynchronous, no timing check can cover this. The flow
+now synthesises with `-nofsm`, which keeps the binary code of the RTL, and the routed netlist has
+18 registers with the three state bits all cleared to IDLE.
