@@ -13,9 +13,8 @@ export VERILOG_FILES = $(PROJECT_DIR)/rtl/kakri_seq.sv
 export VERILOG_INCLUDE_DIRS = $(PROJECT_DIR)/rtl
 export SYNTH_HDL_FRONTEND = slang
 
-# Yosys would recode the state one-hot, so that leaving IDLE moves two registers on the
-# first edge after the asynchronous clear lets go. -nofsm keeps the RTL's binary code,
-# in which only state[0] moves on that edge.
+# -nofsm keeps the RTL's binary state code, three registers where Yosys would recode
+# the state one-hot in seven.
 export SYNTH_ARGS = -nofsm
 export SDC_FILE = $(FLOW_DIR)/kakri_seq.sdc
 

@@ -19,13 +19,13 @@ set_load 0.01 [all_outputs]
 set_output_delay -clock clk -max [expr {0.5 * $period}] [get_ports ready]
 set_output_delay -clock clk -min 0.0 [get_ports ready]
 
-# en and por clear every register asynchronously, and bias_ok comes from the analog
-# bias. None of the three has a phase to clk. bias_ok and the rise of en are sampled by
-# two-stage synchronisers. On the first edge after the clear lets go, only their first
-# stages and state[0] can change (the flow keeps the RTL's binary state code), so a
-# release in any cycle is safe. We bound these paths to 20 ns, a fiftieth of the period,
-# in place of a check against clk, and drop the hold and removal checks. The zero input
-# delay only gives the ports a clock for the timer.
+# en and por clear the two synchronisers asynchronously, and bias_ok comes from the
+# analog bias. None of the three has a phase to clk. The state machine is cleared by the
+# en synchroniser's output, so its release is timed as recovery and removal against clk,
+# and only the synchronisers' first stages see a release with no phase. We bound these
+# paths to 20 ns, a fiftieth of the period, in place of a check against clk, and drop
+# their hold and removal checks. The zero input delay only gives the ports a clock for
+# the timer.
 set asynchronous [get_ports {en por bias_ok}]
 set_input_delay -clock clk 0.0 $asynchronous
 set_max_delay 20.0 -ignore_clock_latency -from $asynchronous

@@ -92,21 +92,20 @@ its synchroniser) by the logic bench's row, with four failed checks.
 
 `kakri_seq` goes through the kit's stock OpenROAD flow on sky130hd (`flow/`), timed at a slow
 corner (ss, 1.60 V, -40 C) and a fast one (ff, 1.95 V, -40 C) with a 5% derate, and routed to
-GDS. The figures below are from the `flow` bench (`signoff sim signoff/kakri.toml flow`) on
-commit 1e8119a, 2026-12-25. The same bench then runs the logic testbench on the routed netlist.
-The constraints, the choice of corners and the failures met on the way are in the design note
-*Sequencer through the OpenROAD flow*.
+GDS. The figures below are from the `flow` bench (`signoff sim signoff/kakri.toml flow logic`) on
+commit 36169a7, 2026-12-25. The same bench then runs the logic testbench on the routed netlist,
+with no failure and no unknown output. The constraints, the choice of corners and the failures met
+on the way are in the design note *Sequencer through the OpenROAD flow*.
 
 | Row | Limit | Slow | Fast | Status |
 |---|---|---|---|---|
-| Worst setup slack (ns) | at least 0 | 17.25 | 19.28 | met |
-| Worst hold slack (ns) | at least 0 | 0.81 | 0.100 | met |
+| Worst setup slack (ns) | at least 0 | 17.28 | 19.26 | met |
+| Worst hold slack (ns) | at least 0 | 0.88 | 0.120 | met |
 
 Detailed routing ends with no DRC error and no antenna violation, against a limit of 0. The block
-is 62.8 um square (3943 um2) and holds 188 cells (46 of them well taps, fill cells not counted),
-1414 um2 of cell area.
+is 4127 um2 and holds 199 cells (fill cells not counted), 1503 um2 of cell area.
 
-![Routed kakri_seq](doc/kakri_seq_layout.png)
+![Routed kakri_seq, from the flow bench on commit 36169a7 (make layout-picture)](doc/kakri_seq_layout.png)
 
 ## Use
 

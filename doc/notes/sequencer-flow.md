@@ -31,32 +31,32 @@ port either has no phase to `clk` or drives the analog blocks, so those paths ge
 
 | Port | Source or load | Constraint |
 |---|---|---|
-| `en`, `por` | asynchronous clear of every register | 20 ns bound, no hold or removal check |
+| `en`, `por` | asynchronous clear of the synchronisers, and of `dac` | 20 ns bound, no hold or removal check |
 | `bias_ok` | analog bias, through a two-stage synchroniser | 20 ns bound, no hold check |
 | `trim[3:0]` | static, set once at trim, reaches only `dac` | 20 ns bound, no hold check |
 | `run`, `boost`, `dac[5:0]` | level shifters into the analog blocks | 20 ns bound, no hold check |
 | `ready` | the chip's logic, sampled on `clk` | output delay of half the period, and 0 for hold |
 
-The release of the clear is not timed, because `en` has no phase to `clk`. It is safe in any
-cycle because on the first edge after the release only the synchronisers' first stages and
-`state[0]` can change (IDLE is 0 and SYNC is 1 in the RTL). A register that misses that edge
-takes it on the next one.
+The state machine, the counter and the outputs are cleared by the output of the `en`
+synchroniser, so their release comes from a register on `clk` and is timed as recovery and
+removal like any other path. Only the synchronisers' first stages see a release with no phase to
+`clk`, which is what they are for.
 
 ## Results
 
-From the `flow` bench (`signoff sim signoff/kakri.toml flow`) on commit 1e8119a, 2026-12-25, with
-the flow on two cores. Runs by hand on three cores gave the same figures.
+From the `flow` bench (`signoff sim signoff/kakri.toml flow logic`) on commit 36169a7, 2026-12-25,
+with the flow on two cores.
 
 | Figure | Slow | Fast |
 |---|---|---|
-| Worst setup slack (ns) | 17.25 | 19.28 |
-| Worst hold slack (ns) | 0.81 | 0.100 |
+| Worst setup slack (ns) | 17.28 | 19.26 |
+| Worst hold slack (ns) | 0.88 | 0.120 |
 
-The worst setup path is the 20 ns bound from `trim` to `dac[3]`. Detailed routing ends with no
-DRC error and no antenna violation. The block is 62.8 um square (3943 um2) and holds 188 cells:
-18 registers, 99 logic cells, 22 buffers that the flow added (18 of them delay cells for hold),
-3 clock buffers and 46 well taps, 1414 um2 in all, with fill cells not counted. The bench takes
-about 70 s.
+The worst setup path is the 20 ns bound from `trim` to `dac[3]`, and the worst hold path is the
+removal check of the counter's clear from the `en` synchroniser. Detailed routing ends with no
+DRC error and no antenna violation. The block is 4127 um2 and holds 199 cells, 1503 um2 of cell
+area with fill cells not counted. The testbench passes on the routed netlist (0 failures, 0
+unknown outputs). The bench takes about 70 s.
 
 ## Failures on the way
 
@@ -78,12 +78,12 @@ limit at the slow corner. The 2 ns is the whole ramp, and the Liberty measures t
 ### One-hot state code and the release of the clear
 
 In the first routed netlist Yosys had recoded the state machine one-hot (23 registers, and
-`state[0]` a flip-flop set by the clear). Leaving IDLE then moves two registers on the same edge,
-the IDLE bit down and the SYNC bit up. When `en` rises close to a clock edge, one of the two can
-leave its clear in time for that edge and the other not. A scratch gate-level run of the
-synthesised one-hot netlist in Icarus held the SYNC register low as if it had missed the first
-edge. Every state register then stayed low, and `ready` was still low 400 clocks later, so the
-sequencer would wait until `en` fell again. (With the IDLE register held high instead, it
-returned to SYNC.) Because the release is asynchronous, no timing check can cover this. The flow
-now synthesises with `-nofsm`, which keeps the binary code of the RTL, and the routed netlist has
-18 registers with the three state bits all cleared to IDLE.
+`state[0]` a flip-flop set by the clear). At that time every register was cleared straight from
+`en` and `por`. Leaving IDLE then moved two registers on the same edge, the IDLE bit down and the
+SYNC bit up, and when `en` rose close to a clock edge one of the two could leave its clear in time
+for that edge and the other not. A scratch gate-level run of the one-hot netlist in Icarus held
+the SYNC register low as if it had missed the first edge. Every state register then stayed low,
+and `ready` was still low 400 clocks later. No timing check could cover it, because the release
+had no phase to `clk`. The RTL now releases the state machine through the `en` synchroniser
+(design note *Sequencer reset release and bias_ok glitches*), which the flow times, and the flow
+keeps the binary state code with `-nofsm` because it is smaller.
