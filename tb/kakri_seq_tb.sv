@@ -317,6 +317,19 @@ module kakri_seq_tb;
         finish_burst(entry ^ 4'd5, 1);
     endtask
 
+    // bias_ok low from the rise of en but for one pulse (start and width in ns after a sample),
+    // then high for good from LATE_CLOCK
+    task automatic pulse_then_late_rise(input string name, input int entry, input realtime start,
+                                        input realtime width);
+        bias_ok = 1'b0;
+        raise_en($sformatf("%s, then a late rise", name), entry);
+        clocks(PULSE_CLOCK);
+        bias_pulse(start, width);
+        clocks(LATE_CLOCK - PULSE_CLOCK - 1);
+        bias_ok = 1'b1;
+        finish_burst(entry, LATE_CLOCK + 1);
+    endtask
+
     // Power-up: every register starts unknown, en is high throughout and por is asserted for
     // POR_CLOCKS. Each output bit still X or Z at a sample after por falls counts as unknown.
     task automatic reset_test();
@@ -393,28 +406,9 @@ module kakri_seq_tb;
         // A bias_ok pulse that no rising edge samples is never seen. One that an edge samples
         // reaches the state machine, but a bias_ok that drops before the precharge count ends
         // sends it back to WAIT_BIAS, so each of these bursts starts from the late rise.
-        raise_en("bias_ok pulse between clock edges, then a late rise", 13);
-        clocks(PULSE_CLOCK);
-        bias_pulse(50.0, 400.0);
-        clocks(LATE_CLOCK - PULSE_CLOCK - 1);
-        bias_ok = 1'b1;
-        finish_burst(13, LATE_CLOCK + 1);
-
-        bias_ok = 1'b0;
-        raise_en("one-clock bias_ok pulse, then a late rise", 14);
-        clocks(PULSE_CLOCK);
-        bias_pulse(0.0, 1000.0);
-        clocks(LATE_CLOCK - PULSE_CLOCK - 1);
-        bias_ok = 1'b1;
-        finish_burst(14, LATE_CLOCK + 1);
-
-        bias_ok = 1'b0;
-        raise_en("bias_ok pulse of 400 ns across a clock edge, then a late rise", 15);
-        clocks(PULSE_CLOCK);
-        bias_pulse(550.0, 400.0);
-        clocks(LATE_CLOCK - PULSE_CLOCK - 1);
-        bias_ok = 1'b1;
-        finish_burst(15, LATE_CLOCK + 1);
+        pulse_then_late_rise("bias_ok pulse between clock edges", 13, 50.0, 400.0);
+        pulse_then_late_rise("one-clock bias_ok pulse", 14, 0.0, 1000.0);
+        pulse_then_late_rise("bias_ok pulse of 400 ns across a clock edge", 15, 550.0, 400.0);
 
         bias_ok = 1'b0;
         raise_en("bias_ok dropping halfway through the precharge, then a late rise", 1);
