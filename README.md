@@ -28,12 +28,15 @@ quickly between telemetry bursts and raises `ready` once the output is valid.
 
 ## Results
 
-Figures from the sign-off run of commit d42426a (`bash .ci/run` in a clean clone with an empty HOME,
-2026-12-25), every one from the schematic netlists in ngspice with all blocks on transistors (no
-layout is extracted yet). That run ended SIGNOFF OPEN: every row that is built is met, and the rows
-of the parts not built yet stand in `signoff/pending`. Noise is an estimate from `.noise`. The
-corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives high) and ff_hot (ff, 3.6 V,
-105 C, passives low); a blank cell is a corner where the row is not run.
+Figures from the sign-off run of commit fd24577 (`bash .ci/run` in a clean clone with an empty HOME,
+2026-12-25). The analog figures come from the schematic netlists in ngspice with all blocks on
+transistors (no layout is extracted yet), and equal those of the earlier runs of d42426a and 159f7d6.
+The logic figures come from Icarus and the OpenROAD flow. That run ended SIGNOFF OPEN: every row
+that is built is met, and the rows of the parts not built yet stand in `signoff/pending`. Noise is
+an estimate from `.noise`. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives
+high) and ff_hot (ff, 3.6 V, 105 C, passives low); a blank cell is a corner where the row is not
+run. The logic rows run once, at the flow's own corners where they have any, and their figure stands
+in the tt column.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -60,6 +63,12 @@ corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives high) and ff_h
 | Negative noise contributions (% of the total), project row | at most 1 | 6e-8 | 1e-7 | 2e-6 | met |
 | Resistor current at zero volts (nA), project row | at most 5 | 0.58 | 0.58 | 0.15 | met |
 | Resistor nonlinearity over 0.8 V (%), project row | at most 1 | 0.14 | 0.48 | 0.06 | met |
+| Sequencer testbench failures, RTL | 0 | 0 | | | met |
+| Sequencer outputs X or Z after power-up, RTL | 0 | 0 | | | met |
+| Worst setup slack, slow and fast, 5% derate (ns) | at least 0 | 17.28 | | | met |
+| Worst hold slack, slow and fast, 5% derate (ns) | at least 0 | 0.120 | | | met |
+| Routing and antenna violations | 0 | 0 | | | met |
+| Testbench failures and unknown outputs on the routed netlist, project rows | 0 | 0 and 0 | | | met |
 
 The wake waveforms of that run (`python3 tb/plot_wake.py` on each corner's folder, not committed)
 show `out` leaving 1.65 V the right way in both bursts at every corner, with A between 1.59 and
@@ -122,7 +131,13 @@ is 4127 um2 and holds 199 cells (fill cells not counted), 1503 um2 of cell area.
 `make test` is the test command that CI runs (`.ci/run`, which first installs
 the pinned Python packages of `requirements.txt` and, from Debian's packages,
 any of ngspice, Icarus Verilog, Yosys, Magic, Netgen and KLayout that is
-missing; a tool still missing after that fails the run). `make test` took 2293 s (38 minutes) on this project's 8-core machine in the run of d42426a, with nothing else running (the `spec` check 36 minutes, the planted fault 2 minutes, the Python tests 1 minute beside them), against an aim of 20 minutes; a 2-core machine would need an estimated 90 to 130 minutes. The aim is missed after three recorded attempts and stands as `ci_time` in `signoff/pending` (design note *CI time*).
+missing; a tool still missing after that, OpenROAD and OpenROAD-flow-scripts included, fails the
+run). `make test` took 1878 s (31 minutes) on this project's 8-core machine in the run of fd24577,
+with nothing else running: the `spec` check 1795 s, the planted faults 82 s, the Python tests 54 s
+beside them. The same analog benches took 2158 to 2309 s in the runs of d42426a, 0fcdaf5 and
+159f7d6; the cause of that spread was not looked into. Either way the aim of 20 minutes is missed,
+and a 2-core machine would need an estimated 90 to 130 minutes. The aim is missed after three
+recorded attempts and stands as `ci_time` in `signoff/pending` (design note *CI time*).
 
 `make` on commit 893784e, with `JOBS=3` on this machine while other simulations shared it, ran all
 thirteen benches at tt in 1112 s and ended with the rows missed (step_agreement, and the stretch

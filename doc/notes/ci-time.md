@@ -234,3 +234,11 @@ check is about 21 run-minutes, so even a search that never stepped gmin would no
 None of these was taken into the benches: together they do not bring the check within 20 minutes,
 and the one that would changes the circuit for the worse. `ci_time` stays in `signoff/pending` with
 its best figure.
+
+## Result with the sequencer's benches
+
+`bash .ci/run` on a clean clone of commit fd24577 with an empty HOME, alone on the machine, took
+1878 s for `make test`: the `spec` check 1795 s, the two planted faults 82 s, the Python tests 54 s
+beside them. The logic bench takes under a second and the flow bench about 70 s on two cores. Every
+analog figure equals that of the run of 159f7d6, which took 2158 s for the same analog benches; the
+cause of that spread was not looked into. The 20-minute aim is still missed.
