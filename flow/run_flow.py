@@ -43,8 +43,13 @@ def run_flow(work, cores):
     log = work / "make.log"
 
     # Yosys's abc can hang where TERM is unset and TMPDIR is long, as in CI, so the flow
-    # gets a short TMPDIR
-    status = run(command, log, work, dict(os.environ, TMPDIR="/tmp"))
+    # gets a short TMPDIR. Under `make -j` the flow would join the caller's job server, and
+    # the stock Makefile's floorplan steps then race (no rule for 2_1_floorplan.sdc), so it
+    # runs with none of the caller's make settings.
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
+    environment["TMPDIR"] = "/tmp"
+    status = run(command, log, work, environment)
     if status:
         raise FlowError(f"the flow stopped with exit {status}, log {log}")
 

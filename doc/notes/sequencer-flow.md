@@ -87,3 +87,11 @@ and `ready` was still low 400 clocks later. No timing check could cover it, beca
 had no phase to `clk`. The RTL now releases the state machine through the `en` synchroniser
 (design note *Sequencer reset release and bias_ok glitches*), which the flow times, and the flow
 keeps the binary state code with `-nofsm` because it is smaller.
+
+### The flow under `make -j`
+
+`make` runs every bench side by side with `-j`, and the flow bench's stock Makefile inherited the
+caller's job server through MAKEFLAGS. Its floorplan steps then ran in parallel and stopped with
+"No rule to make target 2_1_floorplan.sdc" (`make` on commit 8318966, 2026-12-25), while the same
+bench passed under `signoff run`, which is not started from a parallel make. `flow/run_flow.py` now
+starts the flow without the caller's make settings.
