@@ -27,7 +27,7 @@ sim: rtl
 	$(MAKE) --no-print-directory -j$(JOBS) $(BENCHES:%=$(SIM)/%.status)
 	@for bench in $(BENCHES); do echo "== $$bench (exit $$(cat $(SIM)/$$bench.status))"; grep -E "^(row|$$bench) " $(SIM)/$$bench.log; done
 	@echo "rows missed at $(CORNER):"; \
-	    grep -h "^row " $(BENCHES:%=$(SIM)/%.log) | grep -v -E ", (met|measured) " || echo "none"; \
+	    grep -h "^row " $(BENCHES:%=$(SIM)/%.log) | grep -v -E ", (met|measured)[ :]" || echo "none"; \
 	    failed=0; for bench in $(BENCHES); do [ "$$(cat $(SIM)/$$bench.status)" = 0 ] || { echo "bench $$bench exited $$(cat $(SIM)/$$bench.status), log $(SIM)/$$bench.log"; failed=1; }; done; \
 	    exit $$failed
 

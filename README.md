@@ -139,11 +139,12 @@ beside them. The same analog benches took 2158 to 2309 s in the runs of d42426a,
 and a 2-core machine would need an estimated 90 to 130 minutes. The aim is missed after three
 recorded attempts and stands as `ci_time` in `signoff/pending` (design note *CI time*).
 
-`make` on commit 893784e, with `JOBS=3` on this machine while other simulations shared it, ran all
-thirteen benches at tt in 1112 s and ended with the rows missed (step_agreement, and the stretch
-row settling_stretch); the step bench exited 1 for its missed row. The wake bench alone took 16 to
-17 minutes in the sign-off run of d42426a, so `make` cannot finish within its 10-minute aim on 8 cores, and `make_time` stands in
-`signoff/pending`.
+`make` on commit fd8e101, with its default eight jobs on this machine and nothing else running, ran
+all fifteen benches at tt in 980 s and exited 0. The only row it listed as missed is the stretch row
+settling_stretch (its list then still named the logic rows too, which print `met:` where the
+analog rows print `met on the schematic:`; the filter now takes both). The wake bench, the last to
+end, takes most of that time, so `make` misses its 10-minute aim on 8 cores, and `make_time` stands
+in `signoff/pending`.
 
 The project needs these tools on the path: ngspice (45, with XSPICE and its
 Icarus co-simulation library), Icarus Verilog, Yosys (with read_slang), OpenROAD,
