@@ -92,6 +92,6 @@ keeps the binary state code with `-nofsm` because it is smaller.
 
 `make` runs every bench side by side with `-j`, and the flow bench's stock Makefile inherited the
 caller's job server through MAKEFLAGS. Its floorplan steps then ran in parallel and stopped with
-"No rule to make target 2_1_floorplan.sdc" (`make` on commit 8318966, 2026-12-25), while the same
+"No rule to make target 2_1_floorplan.sdc" (`make` on commit 06e1422, 2026-12-25), while the same
 bench passed under `signoff run`, which is not started from a parallel make. `flow/run_flow.py` now
 starts the flow without the caller's make settings.
