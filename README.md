@@ -134,8 +134,9 @@ any of ngspice, Icarus Verilog, Yosys, Magic, Netgen and KLayout that is
 missing; a tool still missing after that, OpenROAD and OpenROAD-flow-scripts included, fails the
 run). `make test` took 1878 s (31 minutes) on this project's 8-core machine in the run of fd24577,
 with nothing else running: the `spec` check 1795 s, the planted faults 82 s, the Python tests 54 s
-beside them. The same analog benches took 2158 to 2309 s in the runs of d42426a, 0fcdaf5 and
-159f7d6; the cause of that spread was not looked into. Either way the aim of 20 minutes is missed,
+beside them. The same benches took 2503 s (the `spec` check 2376 s) in the run of 80104de, and the
+same analog benches 2158 to 2309 s in the runs of d42426a, 0fcdaf5 and 159f7d6, all with the same
+figures; the cause of that spread was not looked into. Either way the aim of 20 minutes is missed,
 and a 2-core machine would need an estimated 90 to 130 minutes. The aim is missed after three
 recorded attempts and stands as `ci_time` in `signoff/pending` (design note *CI time*).
 

@@ -240,5 +240,6 @@ its best figure.
 `bash .ci/run` on a clean clone of commit fd24577 with an empty HOME, alone on the machine, took
 1878 s for `make test`: the `spec` check 1795 s, the two planted faults 82 s, the Python tests 54 s
 beside them. The logic bench takes under a second and the flow bench about 70 s on two cores. Every
-analog figure equals that of the run of 159f7d6, which took 2158 s for the same analog benches; the
-cause of that spread was not looked into. The 20-minute aim is still missed.
+analog figure equals that of the run of 159f7d6, which took 2158 s for the same analog benches. The
+run of 80104de, with the same benches and the same figures, took 2503 s (the `spec` check 2376 s,
+the faults 126 s). The cause of that spread was not looked into. The 20-minute aim is still missed.
