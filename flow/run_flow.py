@@ -10,6 +10,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tb"))
+import logic  # noqa: E402
 CONFIG = ROOT / "flow" / "config.mk"
 DESIGN = "sky130hd/kakri_seq/base"
 CORNERS = ("slow", "fast")
@@ -124,13 +126,12 @@ def figures(work):
 
 
 def gate_figures(text, status, log):
-    found = {}
-    for name in ("failures", "unknown_outputs"):
-        match = re.search(rf"^{name} = (\d+)\s*$", text, re.MULTILINE)
-        if not match:
-            raise FlowError(f"the gate-level bench printed no {name} (exit {status}), log {log}")
-        found[f"gate_{name}"] = int(match[1])
-    return found
+    try:
+        values = logic.figures(text)
+    except logic.LogicError as error:
+        raise FlowError(f"no failures and unknown_outputs from the gate-level bench (exit {status}, {error}), "
+                        f"log {log}") from error
+    return {f"gate_{name}": value for name, value in values.items()}
 
 
 def gate_level(work):

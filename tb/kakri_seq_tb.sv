@@ -135,21 +135,23 @@ module kakri_seq_tb;
         end
     endtask
 
-    task automatic raise_en(input string name, input int entry);
+    // a new record, whose sample 0 is taken 100 ns after en rises or por falls
+    task automatic start_record(input string name);
         burst = name;
-        trim = entry;
-        en = 1'b1;
         recorded = 0;
         #100;
         take_sample();
     endtask
 
+    task automatic raise_en(input string name, input int entry);
+        trim = entry;
+        en = 1'b1;
+        start_record(name);
+    endtask
+
     task automatic release_por(input string name);
-        burst = name;
         por = 1'b0;
-        recorded = 0;
-        #100;
-        take_sample();
+        start_record(name);
     endtask
 
     task automatic check_cleared(input string check);
