@@ -243,3 +243,15 @@ beside them. The logic bench takes under a second and the flow bench about 70 s 
 analog figure equals that of the run of 159f7d6, which took 2158 s for the same analog benches. The
 run of 80104de, with the same benches and the same figures, took 2503 s (the `spec` check 2376 s,
 the faults 126 s). The cause of that spread was not looked into. The 20-minute aim is still missed.
+
+## make at typical
+
+`make` runs every bench once at tt, side by side, with the 10-minute aim on eight cores. It took
+1112 s on commit 893784e (three jobs, machine shared) and 980 s on commit fd8e101 (eight jobs,
+nothing else running), and the wake bench, which ends last, sets that time. Its time rests on the
+same whole-circuit runs as the sign-off's, so the three recorded attempts on `ci_time` are its
+attempts too; no change aimed at `make` alone was made. `make_time` stays in `signoff/pending`.
+
+Its summary first listed the met logic rows among the missed ones. Those rows print `met:` where
+the analog rows print `met on the schematic:`, and the summary's filter wanted a space after
+`met`. It now takes either.
