@@ -2,11 +2,11 @@
 
 CONFIG := signoff/kakri.toml
 CORNER ?= tt
-BENCHES := trim step wake wake_mismatch thd noise supply sleep loop startup pump fres_dc headroom logic flow
+BENCHES := trim region step wake wake_mismatch thd noise supply sleep loop startup pump fres_dc headroom logic flow
 JOBS ?= $(shell nproc)
 SIM := build/signoff/sim
 
-.PHONY: all sim rtl test pytest signoff pending crossings flow layout-picture clean
+.PHONY: all sim rtl test pytest signoff pending crossings window flow layout-picture clean
 
 all: sim
 
@@ -49,6 +49,30 @@ crossings: rtl
 	signoff sim tb/crossings/crossings.toml trim --corner ff_hot_passives_high --out build/signoff/crossings-trim
 	signoff sim tb/crossings/crossings.toml thd_trim6 --corner tt --samples 0 --out build/signoff/crossings-thd6
 	signoff sim tb/crossings/crossings.toml thd_trim8 --corner tt --samples 0 --out build/signoff/crossings-thd8
+
+# Trim and region at every crossing of process, supply and temperature, outside CI. The
+# corners carry the process and their own passives. Each crossing is one signoff run on
+# one core and goes on whatever it misses; with temp, vdd and vddl all set by --at,
+# every row of the two benches runs at that crossing alone. The table comes last.
+WINDOW := build/signoff/window
+WINDOW_CORNERS := tt ss_cold ff_hot
+WINDOW_SUPPLIES := 3.0 3.6
+WINDOW_TEMPS := -40 27 105
+VDDL_3.0 := 1.62
+VDDL_3.6 := 1.98
+WINDOW_CROSSINGS := $(foreach corner,$(WINDOW_CORNERS),$(foreach vdd,$(WINDOW_SUPPLIES),$(foreach temp,$(WINDOW_TEMPS),$(corner)/$(vdd)/$(temp))))
+
+window:
+	rm -rf $(WINDOW)
+	$(MAKE) --no-print-directory -j$(JOBS) $(WINDOW_CROSSINGS:%=$(WINDOW)/%/status)
+	@echo "rows missed:"; grep -H "^row .*missed" $(WINDOW_CROSSINGS:%=$(WINDOW)/%/sim.log) || echo "none"
+	python3 tb/window_table.py $(WINDOW_CROSSINGS:%=$(WINDOW)/%)
+
+$(WINDOW)/%/status:
+	mkdir -p $(@D)
+	signoff sim $(CONFIG) trim region -j 1 --corner $(word 1,$(subst /, ,$*)) --at temp=$(word 3,$(subst /, ,$*)) \
+	    --at vdd=$(word 2,$(subst /, ,$*)) --at vddl=$(VDDL_$(word 2,$(subst /, ,$*))) --samples 0 \
+	    --out $(@D)/run > $(@D)/sim.log 2>&1; echo $$? > $@
 
 # The sequencer through the OpenROAD flow by hand, in build/flow, and the picture of its
 # routed block in doc/

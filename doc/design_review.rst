@@ -324,3 +324,8 @@ Boost, Wake-up sequence, CI time).
      - ``bias_ok`` must stay high through the precharge count, or the sequencer goes back to WAIT_BIAS
      - ``logic`` (pulses between edges, for one clock, across an edge, and a drop halfway through the
        precharge, each followed by a late rise)
+   * - 38
+     - At ff, -40 C the trimmed ``vf`` devices sat below threshold: cutoff 4475 Hz, DC gain 1.032.
+     - blocks cutoff and function when cold
+     - window centred on ``vcm`` through ``vsl``
+     - ``region``, ``trim`` and ``wake`` rows at -40 C (design note *Resistor window when cold*)

@@ -8,12 +8,12 @@ xshift en clk run_l boost_l dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 bias_ok_l 
 * bias, VF rail and VF
 xbias ibias_opamp ibias_vfgen ibias_fres1 ibias_fres2 ibias_fres3 bias_ok pd pdb vdda vss kakri_bias
 xpump vfh pclk pd pdb vdda vddl vss kakri_pump
-xvfgen vf ibias_vfgen dac0 dac1 dac2 dac3 dac4 dac5 boost boostb run runb pd pdb vfh vdda vss kakri_vfgen
+xvfgen vf vsl vcm ibias_vfgen dac0 dac1 dac2 dac3 dac4 dac5 boost boostb run runb pd pdb vfh vdda vss kakri_vfgen
 
 * MFB core
-xr1 vin a vf ibias_fres1 boost boostb pd pdb vdda vss kakri_fres
-xr2 a out vf ibias_fres2 boost boostb pd pdb vdda vss kakri_fres
-xr3 a b vf ibias_fres3 boost boostb pd pdb vdda vss kakri_fres
+xr1 vin a vf vsl ibias_fres1 boost boostb pd pdb vdda vss kakri_fres
+xr2 a out vf vsl ibias_fres2 boost boostb pd pdb vdda vss kakri_fres
+xr3 a b vf vsl ibias_fres3 boost boostb pd pdb vdda vss kakri_fres
 xamp vcm b out ibias_opamp pd pdb vdda vss kakri_opamp
 
 * Cg, 18 units of 48.3 um, A to vss

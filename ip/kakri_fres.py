@@ -59,15 +59,15 @@ OUT = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_suffix(".s
 L = []
 L.append("* linearised MOS floating resistor")
 L.append("* Typed out by ip/kakri_fres.py: edit the script, not this file.")
-L.append(".subckt kakri_fres n1 n2 vf ibias boost boostb pd pdb vdda vss")
+L.append(".subckt kakri_fres n1 n2 vf vsl ibias boost boostb pd pdb vdda vss")
 L.append("")
 heads = {"m1": ["* square-law stacks, equal to the VF generator's diodes",
                  "* m1 and m4 each sit in an isolated p-well tied to the stack source",
                  "* boost shorts the lower half of every stack, through a transmission gate",
                  "* on the vf stacks, whose switch sources follow the signal"],
-         "m3": []}
+         "m3": ["* m3 and m2 share one isolated p-well at vsl, the VF generator's stack bottom"]}
 for name, d, g, s in (("m1", "x1", "vf", "n1"), ("m4", "x4", "vf", "n2"),
-                      ("m3", "d3", "n1", "vss"), ("m2", "d2", "n2", "vss")):
+                      ("m3", "d3", "n1", "vsl"), ("m2", "d2", "n2", "vsl")):
     L += heads.get(name, [])
     lines, nodes = stack(name, d, g, s, s, 8, 'n', 1.6, 20)
     L += lines
@@ -78,11 +78,15 @@ for name, d, g, s in (("m1", "x1", "vf", "n1"), ("m4", "x4", "vf", "n2"),
 
 # charge balance
 L.append("* boost charge balance")
-L.append("* The lower half of m2 and m3 is fully inverted while bypassed, so each terminal")
-L.append("* gets about 30 fC back from its gate as boost ends. These gate capacitors have")
-L.append("* their channel on boost, which inverts them only in normal mode, and take it up.")
-L.append(mos("xbal1", "boost", "n1", "boost", "vss", 'n', 1.6, 8))
-L.append(mos("xbal2", "boost", "n2", "boost", "vss", 'n', 1.6, 8))
+L.append("* As boost ends, the bypassed lower halves leave full inversion and the charge they")
+L.append("* give back to the terminals depends on where the window sits. With the window on")
+L.append("* vcm the vf halves win, and a terminal at 1.65 V loses some 60 to 90 fC. These gate")
+L.append("* capacitors, inverted only while boosted, hand it back. Their channel swings from")
+L.append("* vsl, so their charge counts from the same source as the vss halves'.")
+L.append(mos("xbal1", "boostv", "n1", "boostv", "vsl", 'n', 1.6, 8))
+L.append(mos("xbal2", "boostv", "n2", "boostv", "vsl", 'n', 1.6, 8))
+L.append(mos("xbvp", "boostv", "boost", "vdda", "vdda", 'p', 1, 0.5))
+L.append(mos("xbvn", "boostv", "boost", "vsl", "vsl", 'n', 1, 0.5))
 L.append("")
 
 # vss-device mirrors

@@ -1,6 +1,6 @@
 * linearised MOS floating resistor
 * Typed out by ip/kakri_fres.py: edit the script, not this file.
-.subckt kakri_fres n1 n2 vf ibias boost boostb pd pdb vdda vss
+.subckt kakri_fres n1 n2 vf vsl ibias boost boostb pd pdb vdda vss
 
 * square-law stacks, equal to the VF generator's diodes
 * m1 and m4 each sit in an isolated p-well tied to the stack source
@@ -28,32 +28,37 @@ xm4_1 m4_1 vf n2 n2 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd
 xsm4 m4_4 boost n2 n2 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsm4p m4_4 boostb n2 vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xm3_8 d3 n1 m3_7 vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xm3_7 m3_7 n1 m3_6 vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xm3_6 m3_6 n1 m3_5 vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xm3_5 m3_5 n1 m3_4 vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xm3_4 m3_4 n1 m3_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xm3_3 m3_3 n1 m3_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xm3_2 m3_2 n1 m3_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xm3_1 m3_1 n1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xsm3 m3_4 boost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* m3 and m2 share one isolated p-well at vsl, the VF generator's stack bottom
+xm3_8 d3 n1 m3_7 vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm3_7 m3_7 n1 m3_6 vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm3_6 m3_6 n1 m3_5 vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm3_5 m3_5 n1 m3_4 vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm3_4 m3_4 n1 m3_3 vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm3_3 m3_3 n1 m3_2 vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm3_2 m3_2 n1 m3_1 vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm3_1 m3_1 n1 vsl vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsm3 m3_4 boost vsl vsl sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xm2_8 d2 n2 m2_7 vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xm2_7 m2_7 n2 m2_6 vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xm2_6 m2_6 n2 m2_5 vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xm2_5 m2_5 n2 m2_4 vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xm2_4 m2_4 n2 m2_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xm2_3 m2_3 n2 m2_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xm2_2 m2_2 n2 m2_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xm2_1 m2_1 n2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xsm2 m2_4 boost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm2_8 d2 n2 m2_7 vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm2_7 m2_7 n2 m2_6 vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm2_6 m2_6 n2 m2_5 vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm2_5 m2_5 n2 m2_4 vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm2_4 m2_4 n2 m2_3 vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm2_3 m2_3 n2 m2_2 vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm2_2 m2_2 n2 m2_1 vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm2_1 m2_1 n2 vsl vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsm2 m2_4 boost vsl vsl sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * boost charge balance
-* The lower half of m2 and m3 is fully inverted while bypassed, so each terminal
-* gets about 30 fC back from its gate as boost ends. These gate capacitors have
-* their channel on boost, which inverts them only in normal mode, and take it up.
-xbal1 boost n1 boost vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xbal2 boost n2 boost vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* As boost ends, the bypassed lower halves leave full inversion and the charge they
+* give back to the terminals depends on where the window sits. With the window on
+* vcm the vf halves win, and a terminal at 1.65 V loses some 60 to 90 fC. These gate
+* capacitors, inverted only while boosted, hand it back. Their channel swings from
+* vsl, so their charge counts from the same source as the vss halves'.
+xbal1 boostv n1 boostv vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xbal2 boostv n2 boostv vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xbvp boostv boost vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbvn boostv boost vsl vsl sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * long series mirrors for low gm and flicker; cascodes large for matching
 * Boost doubles every mirror and fold with a parallel leg whose gate is switched,

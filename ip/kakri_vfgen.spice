@@ -21,7 +21,7 @@ xp1 out outb vfh vfh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.5
 xp2 outb out vfh vfh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
-.subckt kakri_vfgen vf ibias dac0 dac1 dac2 dac3 dac4 dac5 boost boostb run runb pd pdb vfh vdda vss
+.subckt kakri_vfgen vf vsl vcm ibias dac0 dac1 dac2 dac3 dac4 dac5 boost boostb run runb pd pdb vfh vdda vss
 
 * ibias input, 15 units of 1/4, 34 nA each at tt
 * The mirrors here are 4 um long, not 20: VF noise reaches the output only through
@@ -240,15 +240,76 @@ xcasd pcas pcas vfh vfh sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.14
 xcasi pcas ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VF diodes, exact copies of the resistor stacks
-* The upper stack sits in its own p-well with body at mid. fast shorts the lower
-* four devices of each stack, as boost does in the resistors. While run is low, pre
-* shorts two more at four times the current, to charge the gates quickly.
-xlow mid mid vss vss low2 low4 kakri_vfgen_stack
+* Each stack sits in its own p-well with body at its source, the lower one at vsl
+* with the resistors' vss stacks. fast shorts the lower four devices of each stack,
+* as boost does in the resistors. While run is low, pre shorts two more at four
+* times the current, to charge the gates quickly.
+xlow mid mid vsl vsl low2 low4 kakri_vfgen_stack
 xup top top mid mid up2 up4 kakri_vfgen_stack
-xlowf low4 fast vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlowp low2 pre vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlowf low4 fast vsl vsl sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlowp low2 pre vsl vsl sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* window centring
+* The stack hangs from vsl, which the sink pulls down until mid sits at vcm. Each
+* diode drops VT + S/2, so VF = vcm + VT + S/2 and vsl = vcm - VT - S/2, and every
+* resistor terminal stays in saturation over vcm +/- S/2 whatever the temperature.
+* vsl stops at vss where S is wide (hot, slow), and the window then starts at VT.
+* The symmetrical OTA pushes I(mid side) into gs and pulls I(vcm side) out of it,
+* so gs reaches either rail, and the Miller capacitor splits the poles of gs and vsl.
+xct ct ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 25 times the tail while run is low, so gs slews from vdda onto its level during JOIN
+xctp ct ibias ctsw vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=4 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xcts ctsw pre vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcm cmd mid ct vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcv cvd vcm ct vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcmp cmd cmd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcvp cvd cvd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmo gs cmd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcvo cvn cvd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcvn cvn cvn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcvno gs cvn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Held at vss until boost or run rises, since the resistors' vss stacks only carry
+* their current once their mirrors are up. Raised earlier, vsl would leak into their
+* mirror nodes, gs would wind down, and vsl would jump as BOOST joins the legs.
+xhold1 hold run vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhold2 gs boost hold vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sink of the generator stack and of the six vss stacks, up to 5 uA in BOOST
+xvsink vsl gs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* BOOST doubles every current into vsl, so a second sink on the same gate joins while
+* boosted and leaves as BOOST ends, and gs and vsl stay where they are, as the boost
+* legs keep the resistors' mirror nodes in place.
+xvsinkx vsx gs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xvsw vsl boost vsx vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xccomp gs vsl sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* ceiling
+* With the clock stopped vfh sits at vdda, and top cannot follow vcm + VT + S/2
+* there at ss. Once top comes within about 0.12 V of vfh, a second path lifts gs
+* harder than the centring OTA can pull it, so the stack slides down and keeps
+* its current rather than being squeezed, and R holds. The narrow follower on vfh
+* sets that offset against the wide one on top, both in isolated p-wells.
+xkft vfh top kft kft sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xkfh vfh vfh kfh kfh sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkfti kft ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkfhi kfh ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkt ktd kft kt vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkh vdda kfh kt vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xktail kt ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xktp ktd ktd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkto gs ktd vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xupf up4 fast mid mid sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xupp up2 pre mid mid sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* boost charge balance
+* As fast falls, the lower halves leave full inversion and give charge back to their
+* gates, which lifts mid and top and, through the output filter, VF for some 20 us.
+* These gate capacitors invert only in normal mode and take it up, each against the
+* source of its own half, as in kakri_fres.
+xgbl fastl mid fastl vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* The upper one swings from vss, so it is smaller for the larger gate voltage.
+xgbu fast top fast vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xflp fastl fastb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfln fastl fastb vsl vsl sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * level shifters, isolated p-wells
 * Both inputs are shifted down by one VGS so that the NMOS pair keeps its drain
@@ -323,4 +384,5 @@ xoff5 d1 pdbh vfh vfh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=
 xoff6 o1 pdbh vfh vfh sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff7 out pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff8 vf pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff9 vsl pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

@@ -19,7 +19,10 @@ x8 a1 g s b sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps
 * lands there. It is fed from a 5 V reference, because VF then sits above vdda.
 vref ref 0 5
 bvf ref vf i = 0.160u*(1 + 0.0082*max(temper - 27, 0))
-xdlow mid mid 0 0 vfstack
+* The stack hangs from vsl, held where it centres mid on 1.65 V and stopped at vss,
+* as the generator's centring loop holds it.
+bvsl vsl 0 v = max(0, 1.65 - v(mid, vsl))
+xdlow mid mid vsl vsl vfstack
 xdhigh vf vf mid mid vfstack
 
 * supplies and controls
@@ -35,7 +38,7 @@ vcm cm 0 1.65
 vdiff diff 0 0
 e1 n1 cm diff 0 0.5
 e2 n2 cm diff 0 -0.5
-xdut n1 n2 vf ibias boost boostb pd pdb vdda 0 kakri_fres
+xdut n1 n2 vf vsl ibias boost boostb pd pdb vdda 0 kakri_fres
 
 * KLU, the sparse solver for this size of matrix (not for .noise, which it breaks)
 .options klu

@@ -31,7 +31,7 @@ vpclk pclk 0 0
 xpump vfh pclk pd pdb vdda vddl 0 kakri_pump
 
 * VF and its wires
-xvf vf ibias_vfgen dac0 dac1 dac2 dac3 dac4 dac5 boost boostb run runb pd pdb vfh vdda 0 kakri_vfgen
+xvf vf vsl mid ibias_vfgen dac0 dac1 dac2 dac3 dac4 dac5 boost boostb run runb pd pdb vfh vdda 0 kakri_vfgen
 cw_vf vf 0 150f
 cw_vfh vfh 0 100f
 
@@ -39,9 +39,9 @@ cw_vfh vfh 0 100f
 vlow low 0 1.25
 vmid mid 0 1.65
 vhigh high 0 2.05
-xr1 low high vf ibias_fres1 boost boostb pd pdb vdda 0 kakri_fres
-xr2 mid mid vf ibias_fres2 boost boostb pd pdb vdda 0 kakri_fres
-xr3 high low vf ibias_fres3 boost boostb pd pdb vdda 0 kakri_fres
+xr1 low high vf vsl ibias_fres1 boost boostb pd pdb vdda 0 kakri_fres
+xr2 mid mid vf vsl ibias_fres2 boost boostb pd pdb vdda 0 kakri_fres
+xr3 high low vf vsl ibias_fres3 boost boostb pd pdb vdda 0 kakri_fres
 
 * KLU, the sparse solver for this size of matrix (not for .noise, which it breaks)
 .options klu

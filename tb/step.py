@@ -13,9 +13,12 @@ import trim_table
 ROOT = Path(__file__).resolve().parents[1]
 
 # Sequence (s). run rises 40 us after en, where the sequencer releases the clamps after
-# JOIN, and boost stays low. A release 20 us after en comes while vf and the resistors'
-# folds are still settling: out then jumps 70 mV at tt and needs some 400 us to settle.
+# JOIN, and boost is high through JOIN only, so the filter runs in normal mode from the
+# release. JOIN is where the VF generator centres the window, as in the sequencer's wake.
+# A release 20 us after en comes while vf and the resistors' folds are still settling:
+# out then jumps 70 mV at tt and needs some 400 us to settle.
 EN_RISE = 2e-6
+JOIN = 15e-6
 RUN_RISE = 42e-6
 STEP_TIME = 160e-6
 STOP = 400e-6
@@ -48,11 +51,11 @@ vsig sig 0 pwl(0 1.65 {step} 1.65 {step_end} {high})
 rsig sig vin 1k
 cout out 0 5p
 
-* clock running, en and then run as the sequencer raises them, not boosted
+* clock running, en, then boost for JOIN and run as the sequencer raises them, no BOOST
 vclk clk 0 pulse(0 {{vddl}} 0.25u 2n 2n 498n 1u)
 ven en 0 pwl(0 0 {en} 0 {en_end} {{vddl}})
 vrun run_l 0 pwl(0 0 {run} 0 {run_end} {{vddl}})
-vboost boost_l 0 0
+vboost boost_l 0 pwl(0 0 {join} 0 {join_end} {{vddl}} {run} {{vddl}} {run_end} 0)
 {dac_sources}
 xdut vin vcm out en clk run_l boost_l dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 bias_ok_l por_l vdda vddl 0 kakri_analog
 
@@ -77,6 +80,7 @@ def step_deck(header, netlist, entry, code):
     circuit = CIRCUIT.format(
         step=f"{STEP_TIME:.9g}", step_end=f"{STEP_TIME + 2e-9:.9g}", high=f"{1.65 + STEP_VOLTS:.9g}",
         en=f"{EN_RISE:.9g}", en_end=f"{EN_RISE + 2e-9:.9g}", run=f"{RUN_RISE:.9g}", run_end=f"{RUN_RISE + 2e-9:.9g}",
+        join=f"{RUN_RISE - JOIN:.9g}", join_end=f"{RUN_RISE - JOIN + 2e-9:.9g}",
         dac_sources="\n".join(trim.dac_lines(code, "")))
     control = [".control", "save " + " ".join(vectors.values()), f"tran 0.1u {STOP * 1e6:.9g}u 0 0.25u"]
     control += [f"let {name} = {vector}" for name, vector in vectors.items()]

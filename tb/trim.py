@@ -1,9 +1,12 @@
-"""Trim search, then cutoff (or, with --noise, output noise) at one corner.
+"""Trim search, then cutoff (or, with --noise, output noise, or with --region, the resistors'
+device regions and the static transfer) at one corner.
 
 The code is chosen at 27 C and 3.3 V at the corner's process and passives, as on
 the tester, then the filter is simulated at the corner itself with that code.
 """
 
+import functools
+import math
 import os
 import re
 import subprocess
@@ -16,6 +19,21 @@ import trim_table
 TARGET_HZ = 4000.0
 REPORTED = re.compile(r"^(out_dc_trimmed|out_dc_untrimmed|noise_uvrms) = |error|abort|too small|singular", re.I)
 ROOT = Path(__file__).resolve().parents[1]
+
+# A failed operating point falls back to a transient one without an error, so its notes count as a failure.
+FAILED = re.compile(r"error|abort|too small|singular|source stepping failed|transient op", re.I)
+
+# static input levels: the ends of the input range, then the pair that gives the DC gain
+RANGE_ENDS = (1.25, 2.05)
+GAIN_LEVELS = (1.40, 1.90)
+COMMON_MODE = 1.65
+CORE_DEVICES = [f"xr{resistor}.xm{stack}_{place}" for resistor in (1, 2, 3) for stack in (1, 2, 3, 4) for place in range(1, 9)]
+
+# Each stack of eight acts as one long device. Its overdrive is that of the source-end device,
+# and only its drain-end device saturates, the seven below being in triode by design. The
+# devices in between sit near pinch-off toward the drain and say nothing of the stack.
+SOURCE_END_DEVICES = [device for device in CORE_DEVICES if device.endswith("_1")]
+DRAIN_END_DEVICES = [device for device in CORE_DEVICES if device.endswith("_8")]
 
 CIRCUIT = """
 * supplies and references
@@ -73,6 +91,75 @@ def noise_lines(code, name):
         "set sqrnoise", "noise v(out) vsig dec 20 20 20k 1", "setplot noise2",
         "let noise_uvrms = sqrt(onoise_total)*1e6", 'echo "noise_uvrms = $&noise_uvrms"',
         f"print all > {name}_total.txt"]
+
+
+def level_name(level):
+    return f"vin{round(level * 1000)}"
+
+
+def device_vector(device, quantity):
+    return f"@m.xdut.{device}.msky130_fd_pr__nfet_g5v0d10v5[{quantity}]"
+
+
+def region_lines(code, name, level):
+    """The static state at one input level, written to NAME.txt; the core devices only at the range ends."""
+    lines = [f"alter vsig dc = {level}"] + operating_point_lines(code, name)
+    lines.append(f"print out_dc_{name} v(xdut.vf) v(xdut.a) v(xdut.b) > {name}.txt")
+    if level in RANGE_ENDS:
+        for stack in sorted({device.rsplit("_", 1)[0] for device in CORE_DEVICES}):
+            vectors = [device_vector(device, quantity) for device in CORE_DEVICES if device.startswith(stack + "_")
+                       for quantity in ("vgs", "vth", "vds", "vdsat")]
+            lines.append(f"print {' '.join(vectors)} >> {name}.txt")
+    # The next op must not find this one's plot if it fails.
+    lines.append("destroy all")
+    return lines
+
+
+def check_operating_points(text, names):
+    """Raise unless the log holds no failure and an output line for every operating point."""
+    failures = [line.strip() for line in text.splitlines() if FAILED.search(line)]
+    if failures:
+        raise measure.MeasureError("operating point failed: " + "; ".join(failures[:5]))
+    for name in names:
+        if not re.search(rf"(?m)^out_dc_{name} = \S", text):
+            raise measure.MeasureError(f"no operating point for {name}")
+
+
+def region_figures(printed):
+    """Least Vgs - Vth of the stacks' source ends and least Vds - Vdsat of their drain ends, over the range ends, with
+    the device and level of each, and the static transfer.
+
+    printed maps each input level to what its operating point printed.
+    """
+    def value(level, vector):
+        try:
+            number = printed[level][vector]
+        except KeyError:
+            raise measure.MeasureError(f"{vector} missing at vin {level} V") from None
+        if not math.isfinite(number):
+            raise measure.MeasureError(f"{vector} is not a number at vin {level} V")
+        return number
+
+    for level, values in printed.items():
+        for vector, number in values.items():
+            if not math.isfinite(number):
+                raise measure.MeasureError(f"{vector} is not a number at vin {level} V")
+
+    def output(level):
+        return value(level, f"out_dc_{level_name(level)}")
+
+    overdrive = min((value(level, device_vector(device, "vgs")) - value(level, device_vector(device, "vth")), device, level)
+                    for level in RANGE_ENDS for device in SOURCE_END_DEVICES)
+    saturation = min((value(level, device_vector(device, "vds")) - value(level, device_vector(device, "vdsat")), device, level)
+                     for level in RANGE_ENDS for device in DRAIN_END_DEVICES)
+    low, high = RANGE_ENDS
+    return {
+        "core_overdrive_min_v": overdrive[0],
+        "core_saturation_min_v": saturation[0],
+        "static_gain": abs(output(GAIN_LEVELS[1]) - output(GAIN_LEVELS[0])) / (GAIN_LEVELS[1] - GAIN_LEVELS[0]),
+        "out_error_mv_high": (output(high) - (2 * COMMON_MODE - high)) * 1e3,
+        "out_error_mv_low": (output(low) - (2 * COMMON_MODE - low)) * 1e3,
+    }, {"core_overdrive_min_v": overdrive[1:], "core_saturation_min_v": saturation[1:]}
 
 
 def circuit_lines(header, netlist, code, title, klu=True):
@@ -237,7 +324,20 @@ def search(folder, header, netlist, table):
     return best, found
 
 
-def main(noise=False):
+def static_state(folder, header, netlist, code):
+    levels = RANGE_ENDS + GAIN_LEVELS
+    runs = [(code, level_name(level), functools.partial(region_lines, level=level)) for level in levels]
+    simulate(folder, "region", deck(header, netlist, runs, "static state at the corner, clock stopped"))
+    check_operating_points((folder / "region.log").read_text(errors="replace"), [level_name(level) for level in levels])
+    figures, places = region_figures({level: read_printed(folder / f"{level_name(level)}.txt") for level in levels})
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for name, (device, level) in places.items():
+        print(f"{name} from {device} at vin {level} V")
+    print(f"vf_v = {read_printed(folder / f'{level_name(RANGE_ENDS[0])}.txt')['v(xdut.vf)']:.4f}")
+
+
+def main(noise=False, region=False):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -249,6 +349,9 @@ def main(noise=False):
     if noise:
         simulate(folder, "noise", deck(header, netlist, [(table[best], "trimmed", noise_lines)], "noise at the corner"))
         print(f"noise_negative_pct = {measure.negative_noise_pct(read_printed(folder / 'trimmed_total.txt')):.4g}")
+        return 0
+    if region:
+        static_state(folder, header, netlist, table[best])
         return 0
 
     checks = [(table[best], "trimmed", sweep_lines), (table[trim_table.MIDDLE], "untrimmed", sweep_lines)]
@@ -264,7 +367,7 @@ def main(noise=False):
 
 if __name__ == "__main__":
     try:
-        sys.exit(main(noise="--noise" in sys.argv[1:]))
+        sys.exit(main(noise="--noise" in sys.argv[1:], region="--region" in sys.argv[1:]))
     except (measure.MeasureError, trim_table.TableError) as error:
         print(f"error: trim: {error}")
         sys.exit(1)

@@ -4,8 +4,10 @@ import numpy as np
 import pytest
 
 import measure
+import trim
 import trim_table
 import wake_post
+import window_table
 
 
 def butterworth_step(time, f0):
@@ -157,3 +159,140 @@ def test_one_burst_error_after_ready():
     time = record["scale"]
     record["out"] = record["out"] + np.where((time > 230e-6) & (time < 240e-6), 3e-3, 0.0)
     assert wake_post.one_burst_figures(record, 1.8)["error_after_ready_mv"] == pytest.approx(3.0, abs=0.1)
+
+
+def static_state(out_offset=0.0, gain=1.0):
+    """What the region bench's operating points print: every core device at 0.3 V overdrive and
+    0.8 V Vds - Vdsat, out an inverting gain about 1.65 V."""
+    printed = {}
+    for level in trim.RANGE_ENDS + trim.GAIN_LEVELS:
+        values = {f"out_dc_{trim.level_name(level)}": 1.65 - gain * (level - 1.65) + out_offset}
+        if level in trim.RANGE_ENDS:
+            for device in trim.CORE_DEVICES:
+                values.update({trim.device_vector(device, "vgs"): 1.0, trim.device_vector(device, "vth"): 0.7,
+                               trim.device_vector(device, "vds"): 1.0, trim.device_vector(device, "vdsat"): 0.2})
+        printed[level] = values
+    return printed
+
+
+def set_device(printed, level, device, quantity, value):
+    printed[level][trim.device_vector(device, quantity)] = value
+
+
+def test_region_known_state():
+    figures, places = trim.region_figures(static_state(out_offset=-0.02, gain=1.03))
+    assert figures["core_overdrive_min_v"] == pytest.approx(0.3)
+    assert figures["core_saturation_min_v"] == pytest.approx(0.8)
+    assert figures["static_gain"] == pytest.approx(1.03)
+    assert figures["out_error_mv_high"] == pytest.approx(-20 - 0.03 * 400)
+    assert figures["out_error_mv_low"] == pytest.approx(-20 + 0.03 * 400)
+    assert trim.level_name(2.05) == "vin2050" and trim.level_name(1.4) == "vin1400"
+
+
+@pytest.mark.parametrize("lower, higher", [(1.25, 2.05), (2.05, 1.25)])
+def test_region_least_in_both_orders(lower, higher):
+    # the lower of two unequal figures wins, and its device and level come with it
+    printed = static_state()
+    set_device(printed, lower, "xr2.xm4_1", "vth", 1.05)
+    set_device(printed, higher, "xr1.xm3_1", "vth", 0.9)
+    set_device(printed, lower, "xr2.xm4_8", "vdsat", 0.95)
+    set_device(printed, higher, "xr1.xm3_8", "vdsat", 0.7)
+    figures, places = trim.region_figures(printed)
+    assert figures["core_overdrive_min_v"] == pytest.approx(-0.05)
+    assert figures["core_saturation_min_v"] == pytest.approx(0.05)
+    assert places == {"core_overdrive_min_v": ("xr2.xm4_1", lower), "core_saturation_min_v": ("xr2.xm4_8", lower)}
+
+
+def test_region_inner_stack_devices():
+    # only the source end counts for overdrive and only the drain end for saturation
+    printed = static_state()
+    set_device(printed, 1.25, "xr3.xm2_1", "vds", 0.05)
+    set_device(printed, 2.05, "xr3.xm1_7", "vgs", 0.6)
+    figures, places = trim.region_figures(printed)
+    assert figures["core_saturation_min_v"] == pytest.approx(0.8)
+    assert figures["core_overdrive_min_v"] == pytest.approx(0.3)
+    set_device(printed, 2.05, "xr3.xm1_1", "vgs", 0.6)
+    figures, places = trim.region_figures(printed)
+    assert figures["core_overdrive_min_v"] == pytest.approx(-0.1)
+    assert places["core_overdrive_min_v"] == ("xr3.xm1_1", 2.05)
+
+
+@pytest.mark.parametrize("garble", ["missing device", "missing output", "not a number", "missing level"])
+def test_region_garbled(garble):
+    printed = static_state()
+    if garble == "missing device":
+        del printed[2.05][trim.device_vector("xr3.xm3_8", "vdsat")]
+    elif garble == "missing output":
+        del printed[1.40]["out_dc_vin1400"]
+    elif garble == "not a number":
+        set_device(printed, 1.25, "xr1.xm2_5", "vgs", math.nan)
+    else:
+        del printed[1.90]
+    with pytest.raises(measure.MeasureError):
+        trim.region_figures(printed)
+
+
+CLEAN_LOG = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+out_dc_vin1250 = 2.054
+out_dc_vin2050 = 1.255
+"""
+
+
+def test_operating_points_converged():
+    trim.check_operating_points(CLEAN_LOG, ["vin1250", "vin2050"])
+
+
+@pytest.mark.parametrize("log", [
+    CLEAN_LOG.replace("Note: True gmin stepping completed", "Warning: True gmin stepping failed\nWarning: source stepping failed\n"
+                      "Note: Transient op started\nNote: Transient op finished successfully"),
+    CLEAN_LOG + "Error: no such vector v(out)\n",
+    CLEAN_LOG.replace("out_dc_vin2050 = 1.255\n", ""),
+    CLEAN_LOG.replace("1.255", ""),
+    ""])
+def test_operating_points_failed(log):
+    with pytest.raises(measure.MeasureError):
+        trim.check_operating_points(log, ["vin1250", "vin2050"])
+
+
+def window_crossing(root, trim_output, region_output):
+    crossing = root / "ff_hot" / "3.6" / "-40"
+    for bench, text in (("trim", trim_output), ("region", region_output)):
+        if text is not None:
+            folder = crossing / "run" / "spec" / bench / "ff_hot_temp_-40.0_vdd_3.6_vddl_1.98"
+            folder.mkdir(parents=True)
+            (folder / "command.log").write_text(text)
+    (crossing / "status").write_text("1\n")
+    return crossing
+
+
+REGION_OUTPUT = "trim = 1\ncore_overdrive_min_v = -0.798442\ncore_saturation_min_v = 0.838667\nstatic_gain = 1.0317\n"
+
+
+def test_window_table_row(tmp_path):
+    crossing = window_crossing(tmp_path, "search at 27 C, 3.3 V: trim 7 5197.0 Hz\ncutoff_hz = 4475.2\n", REGION_OUTPUT)
+    names, values, problems = window_table.row(crossing)
+    assert names == ["ff_hot", "3.6", "-40", "1"]
+    assert values == [4475.2, -0.798442, 0.838667, 1.0317]
+    assert problems == []
+    assert window_table.main([str(crossing)]) == 0
+
+
+@pytest.mark.parametrize("trim_output, region_output", [
+    ("cutoff_hz = 4475.2\n", None),
+    ("cutoff_hz = nan\n", REGION_OUTPUT),
+    ("cutoff_hz = 44x5\n", REGION_OUTPUT),
+    ("cutoff_hz = 4475.2\ncutoff_hz = 4475.2\n", REGION_OUTPUT),
+    ("", REGION_OUTPUT),
+    ("cutoff_hz = 4475.2\n", REGION_OUTPUT.replace("static_gain", "static gain"))])
+def test_window_table_missing_or_garbled(tmp_path, trim_output, region_output):
+    crossing = window_crossing(tmp_path, trim_output, region_output)
+    assert window_table.row(crossing)[2]
+    assert window_table.main([str(crossing)]) == 1
+
+
+def test_window_table_no_crossing(tmp_path):
+    assert window_table.main([str(tmp_path / "tt" / "3.0" / "27")]) == 1
+    assert window_table.main([]) == 1

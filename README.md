@@ -3,9 +3,11 @@
 KAKRI is a 4 kHz second-order Butterworth anti-alias filter for the housekeeping
 ADC of a SKY130 power-management chip. It is an inverting, unity-gain
 multiple-feedback (MFB) biquad whose three 1 MOhm resistors are linearised MOS
-floating resistors. Each resistor follows R = 1/(β(VF − VSS − 2VT)), so the
+floating resistors. Each resistor follows R = 1/(β(VF − VSL − 2VT)), so the
 cutoff is trimmed after fabrication by the common gate voltage VF, and it tracks
-one on-chip bias resistor. A small SystemVerilog sequencer wakes the filter
+one on-chip bias resistor. VSL, the bottom of the VF generator's diode stack, is held
+so that the stack's middle sits at `vcm`, which centres every resistor terminal's
+linear window on the common mode at any temperature. A small SystemVerilog sequencer wakes the filter
 quickly between telemetry bursts and raises `ready` once the output is valid.
 
 ```
@@ -20,6 +22,7 @@ quickly between telemetry bursts and raises `ready` once the output is valid.
                          vss
 
   R1, R2, R3  kakri_fres, gates at vf       vf    kakri_vfgen on vfh, I_VF = (16 + dac) I_unit
+              vss devices' sources at vsl  vsl   kakri_vfgen, window centred on vcm
   op-amp      kakri_opamp                   vfh   kakri_pump, about vdda + 0.87 vddl from clk
   bias        kakri_bias (beta multiplier, bias_ok)
   clamps, level shifters, clock gate, power-on clear    kakri_shift
@@ -123,6 +126,7 @@ is 4127 um2 and holds 199 cells (fill cells not counted), 1503 um2 of cell area.
 | `make` | runs every bench at the typical corner side by side on the machine's cores (`JOBS=N` to change), prints every figure and ends with the rows that missed |
 | `make test` | runs the Python tests beside `signoff run signoff/kakri.toml`, then prints both results and `signoff/pending` |
 | `make crossings` | the runs outside CI at the crossings of the specification's ranges (design note *Runs outside CI*) |
+| `make window` | the trim and region benches at every crossing of process, supply and temperature, outside CI, and a table of their figures (design note *Resistor window when cold*) |
 | `python3 tb/plot_wake.py RUN PICTURE.png` | plots `out`, A, B, `vf`, `vfh` and the sequencer's edges of a wake run folder |
 | `python3 tb/logic.py --netlist FILE` | runs the sequencer's testbench on a gate-level netlist (sky130_fd_sc_hd cells, `PDK_ROOT` set) in place of the RTL |
 | `make flow` | runs `flow/run_flow.py` by hand, the OpenROAD flow of `kakri_seq` in `build/flow` and the logic testbench on its routed netlist |

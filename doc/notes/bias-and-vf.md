@@ -12,7 +12,17 @@ The start-up circuit is two long PMOS in series that feed ng while `bias_ok` is 
 
 ## VF generator
 
-The bias line enters a diode of fifteen 1/4 units. Ten such units feed a reference diode of 80 PMOS units (0.5/4), which mirrors into the DAC: 16 fixed units plus dac[5:0] in binary weights, 4.2 nA a unit at tt. I_VF at code 23 is 39 units, 0.165 uA. The DAC current feeds two stacks equal to the resistor stacks, a vss-type diode and above it a vf-type diode in its own p-well. BOOST shorts the lower four devices of each stack with a 1/0.5 NMOS, as in `kakri_fres`, and takes 40 units out of the reference so that every DAC cell carries twice its current.
+The bias line enters a diode of fifteen 1/4 units. Ten such units feed a reference diode of 80 PMOS units (0.5/4), which mirrors into the DAC: 16 fixed units plus dac[5:0] in binary weights, 4.2 nA a unit at tt. I_VF at code 23 is 39 units, 0.165 uA. The DAC current feeds two stacks equal to the resistor stacks, a vss-type diode and above it a vf-type diode, each in its own p-well with its body at its source. BOOST shorts the lower four devices of each stack with a 1/0.5 NMOS, as in `kakri_fres`, and takes 40 units out of the reference so that every DAC cell carries twice its current.
+
+### Window centring
+
+The stack hangs from `vsl` rather than from `vss`, and a sink (xvsink, 20/1) pulls `vsl` down until the middle node sits at `vcm`. Each diode drops VT + S/2 at I_VF = βS²/8, so VF = VCM + VT + S/2 and VSL = VCM - VT - S/2. A resistor terminal conducts in saturation from VSL + VT to VF - VT, so its window is VCM ± S/2 at any temperature and process. VF - VSL is still S + 2VT, so R = 1/(βS) and the trim table do not change. Where S is wide (slow or hot parts) VSL would have to go below `vss`. The sink then sits at the rail, and the window starts at VT as it did with the stack on `vss`.
+
+The six `vss` stacks of the resistors have their sources and their p-well on the same node. We chose one node for all seven stacks over a buffered copy for the resistors. A buffer's offset would move S directly (10 mV is 1.3% of R at ff, -40 C), while on one node any noise or ripple on `vsl` moves VF by the same amount through the follower, and S does not see it. The sink carries I_VF and the current of the six `vss` stacks, about 1.4 uA at tt at rest and up to 5 uA in BOOST at the ends of the swing.
+
+The centring amplifier is a symmetrical OTA, an NMOS pair on a 33 nA tail with PMOS and NMOS mirrors, so its output gs reaches either rail. gs and `vsl` are both high-impedance nodes, because the DAC feeds the stack from the top, and a 3.2 pF Miller capacitor from `vsl` to gs splits their poles.
+
+A second path keeps the DAC in its range with the clock stopped, when `vfh` sits at `vdda`. At the slow corner's trim point (ss, 27 C, 3.3 V) the centred top would need 3.24 V, more than the DAC can give under 3.3 V, and a single loop would then squeeze the stack: its current and S would fall, and R would rise. Two NMOS followers in isolated p-wells shift `top` and `vfh` down, the narrow one on `vfh` (1/8 against 8/2) by about 0.2 V more. Once `top` comes within that of `vfh`, a pair with twice the centring tail pushes gs up harder than the OTA can pull it down, so the stack slides down and keeps its current, as far as `vss`. At the trim point of the slow corner it slides all the way, and the DAC gives the same 193.6 nA at code 39 as the stack on `vss` did (196.7 nA with 3.6 V of room). With the pump running `top` sits more than 1 V under `vfh` and this path is off.
 
 The diode voltage reaches `vf` through a two-stage follower. Both inputs are shifted down by matched NMOS followers so the NMOS pair keeps its drain headroom at ss_cold. The output device is a 40/1 PMOS in weak inversion, whose VDSsat is under 40 mV. A 1 MOhm res_high_po and 5 pF MIM filter follow the stage, and the resistor makes thermal noise in `.noise`. VF still carries 268 uVrms from 10 Hz to 100 kHz (scratch `.noise` at tt), mostly flicker noise of the 1/4 reference mirrors below the filter corner. It reaches the filter output only by modulating R with the signal, so the specification's `.noise` at rest does not see it.
 

@@ -2,9 +2,9 @@
 
 ## Circuit
 
-The resistor follows the saturated four-device circuit of "A study on the design of a new CMOS floating resistor and its application" (section II, equations 1 to 4). Two devices are gated by `vf` with their sources on the terminals (m1 on n1, m4 on n2), and two are referenced to `vss` with their gates on the terminals (m3 on n1, m2 on n2). Mirrors return their currents so that the current drawn from n1 is I3 + I4 - I1 - I2 = β(VF - 2VT)(V1 - V2), and the square terms cancel.
+The resistor follows the saturated four-device circuit of "A study on the design of a new CMOS floating resistor and its application" (section II, equations 1 to 4). Two devices are gated by `vf` with their sources on the terminals (m1 on n1, m4 on n2), and two have their sources on `vsl` and their gates on the terminals (m3 on n1, m2 on n2). Mirrors return their currents so that the current drawn from n1 is I3 + I4 - I1 - I2 = β(VF - VSL - 2VT)(V1 - V2), and the square terms cancel. We call the latter the `vss` devices, after the paper, although their sources now sit on `vsl`.
 
-Each of the four devices is a stack of eight nfet_g5v0d10v5 of 1.6/20, the same stack as the VF generator's diodes, so R tracks β and VT. The `vf` stacks sit in isolated p-wells tied to the stack source. The `vss` stacks have their body at their own source as well (the substrate), so all four stacks see the same body effect relative to their source and share one effective β.
+Each of the four devices is a stack of eight nfet_g5v0d10v5 of 1.6/20, the same stack as the VF generator's diodes, so R tracks β and VT. The `vf` stacks sit in isolated p-wells tied to the stack source. The `vss` stacks share one isolated p-well with their sources on `vsl`, the bottom of the VF generator's stack, which centres every terminal's linear window on `vcm` (design note *Bias and VF generator*, section Window centring). All four stacks thus have their body at their own source and share one effective β. The BOOST bypass switches of the `vss` stacks go to `vsl` as well, so the boosted current of the lower halves returns through the generator's sink.
 
 The six returned currents take these paths:
 
@@ -41,6 +41,8 @@ The fold gate g1 has a start-up pull-down of its own. Its only regular sink is t
 Armed all the time, the pull-down leaked 59 pA into g1 at ff_hot (operating point of the fres_dc testbench), which reaches n2 through the copy as the same 59 pA. Worse, it fired on the small dip of x1 when boost ends, and its mirror gate then let go slowly: in a scratch copy of the wake deck at ff_hot (first burst, 330 us) `out` rose by 7 mV in the 30 us after BOOST and took some 100 us to come back, and the wake bench gave 7.7 mV of error after `ready` at ff_hot. The same deck without the pull-down showed no such bump.
 
 ## Operating point
+
+The operating points, DC results and noise breakdown below were taken with the `vss` stacks' sources on `vss`, before the window was centred, and have not been repeated since. With the window on `vcm` each `vss` device has S/2 of overdrive at rest where it had 1.65 V - VT, so its current and that of its copies is lower when cold and at tt. The fres_dc testbench now hangs its VF stack from a `vsl` that centres it, as the generator does (tt: nonlinearity 0.05%, 0.996 MOhm, 0.58 nA).
 
 From scratch operating points with n1 = n2 = 1.65 V, at tt, 3.3 V, 27 C with VF = 2.884 V (the VF of the fres_dc testbench at tt), and at ss, 105 C, 3.0 V with VF = 3.452 V (the same testbench there). The margin is Vds - Vdsat of the device, or of the top device of a stack.
 

@@ -1,0 +1,60 @@
+# Resistor window when cold
+
+A terminal of the floating resistor is linear while both of its devices conduct in saturation: from VSL + VT, where its `vss` device turns on, to VF - VT, where its `vf` device turns off. With the `vss` devices' sources on `vss` that window started at VT and was S = VF - 2VT wide. After trim S follows 1/β, so it shrinks when cold while VT rises, and a fast part, which trims to a low code, has the smallest S. At ff, -40 C the `vf` devices were below threshold even at rest, the resistors no longer followed R = 1/(βS), and the trimmed cutoff and the DC transfer failed. The locked corners never put the fast or the typical process at -40 C, so no row saw it.
+
+The cure is the centred window of the design note *Bias and VF generator* (section Window centring). The VF generator's stack hangs from `vsl`, held so that its middle node sits at `vcm`, and the `vss` devices' sources go to `vsl`. Every terminal's window is then VCM ± S/2 wherever S is short.
+
+## Region bench and rows
+
+`python3 tb/trim.py --region` (bench `region`) makes the trim bench's search at 27 C and 3.3 V, then takes operating points of the whole analog top at the corner with the clock stopped, the trimmed code and `vsig` at 1.25, 2.05, 1.40 and 1.90 V. With `vin` at 1.25 V the DC state puts R1's terminals at 1.25 and 1.65 V and R2's at 1.65 and 2.05 V, and 2.05 V reverses them, so the two range ends cover both extremes of every stack.
+
+| Figure | Meaning |
+|---|---|
+| `core_overdrive_min_v` | least Vgs - Vth of the source-end device (xm*_1) of each of the twelve core stacks, `vin` at 1.25 and 2.05 V |
+| `core_saturation_min_v` | least Vds - Vdsat of the drain-end device (xm*_8) of each stack, same operating points |
+| `static_gain` | \|out(1.90) - out(1.40)\| / 0.5 V |
+| `out_error_mv_high`, `out_error_mv_low` | out - (3.3 V - vin) at `vin` 2.05 and 1.25 V, signed, judged by no row |
+
+Each stack of eight acts as one long device. Its overdrive is that of the source-end device, only its drain-end device saturates, and the devices in between sit near pinch-off toward the drain (the drain-end device of a saturated stack shows about -0.1 V of Vgs - Vth at tt). The bench also prints the device and level of each least value, and VF. A failed operating point turns into a transient one without an error in ngspice, so the bench fails when the log holds an error, a failed source stepping or a transient operating point, or lacks the output of any of the four points.
+
+The limit of 0 V on both figures is the edge of strong-inversion saturation, where the square-law terms cancel. The rows run at -40 C: `core_saturation_cold` and `core_vds_cold` at tt (3.3 V) and at the ff_hot corner's process, supply and passives (3.6 V), and `core_saturation_slow_cold` and `core_vds_slow_cold` at ss, -40 C and 3.3 V. The slow rows leave 3.0 V because with the clock stopped VF is capped near `vdda` - 0.1 V, and at ss, 3.0 V, -40 C the centred VF (about 3.14 V) does not fit under it. The static state there is not the running state, in which the pump lifts `vfh` well above VF. With the pump running VF does not depend on `vdda`, so the 3.3 V state stands for it. The trim bench's rows `cutoff_fast_cold` (ff, -40 C, 3.6 V) and `cutoff_fast_cold_low_supply` (ff, -40 C, 3.0 V) and the wake bench's `function_cold` (tt and ff at -40 C) complete them.
+
+## Before and after
+
+Region bench, `signoff sim signoff/kakri.toml region` at each condition, one run folder each, schematic netlists. "Before" is the circuit of commit b4f1f15 with the stack on `vss`, "after" the centred window. Overdrive is the least over the source-end devices.
+
+| Process, supply, temperature | Code | Overdrive before | Overdrive after | Out error at 2.05 V, before / after (mV) | Static gain, before / after |
+|---|---|---|---|---|---|
+| tt, 3.3 V, 27 C | 20 | -0.006 V | 0.174 V | 5.1 / 5.9 | 0.9990 / 0.9990 |
+| tt, 3.3 V, -40 C | 20 | -0.302 V | 0.027 V | -64.1 / 2.5 | 1.0054 / 0.9989 |
+| ff, 3.6 V, -40 C | 6 | -0.436 V | -0.030 V | -137.7 / 4.9 | 1.0317 / 0.9991 |
+| ff, 3.0 V, -40 C | 6 | | -0.097 V | -144.1 / -8.2 | 1.0349 / 0.9989 |
+| ss, 3.3 V, -40 C | 39 | -0.152 V | 0.083 V | -15.7 / -4.3 | 0.9988 / 0.9988 |
+
+The "before" overdrive at ff, 3.0 V was not run with the source-end definition. A first version of the bench, which took the least over every device of the stacks, gave -0.667 V there, on an inner device. At ff, 3.0 V, -40 C the static state is capped, as at ss, and the window slides down by 60 mV: the ceiling path holds `top` 0.18 V under `vfh` = `vdda`. Least Vds - Vdsat stayed above 0.2 V in every run before and after.
+
+Trim bench, ff at -40 C: cutoff 4475.2 Hz before and 4148.8 Hz after at 3.6 V (40 kHz attenuation 39.46 and 44.18 dB), 4446.2 Hz before at 3.0 V.
+
+THD of the nominal part at tt, code 20, clock stopped (thd deck without mismatch): 22.9, 57.1 and 52.5 dB at -40, 27 and 105 C before, 50.4, 58.8 and 52.5 dB after.
+
+## What is still missed
+
+At ff, -40 C the trimmed S is 0.749 V (twice the 0.374 V of overdrive at rest), less than the 0.8 V of the input range, so no centring can keep both devices of a terminal above threshold at 1.25 and 2.05 V. Both ends sit 30 mV under it. The cutoff and the transfer hold there (4149 Hz, gain 0.9991, 4.9 mV of static error), because a device 30 mV into weak inversion carries little current next to its partner, but `core_saturation_cold` misses at ff and stays in `signoff/pending`.
+
+S is 1/(βR) after trim, so only a smaller β widens the window at the same R. A uniformly smaller β raises VF by the same share where S is largest, at ss, 105 C, 3.0 V, where the `vf`-device drains keep 168 mV at rest and about 100 mV over the swing against 50 mV, and where VSL already sits on `vss`. The 7% that ff, -40 C needs would take the drains there into triode. What fits is the switched β range of the architecture's section VF rail: a lower-β range chosen at wake-up wherever VF has room, which needs a comparator, a range step in the sequencer and switched stack extensions in all three resistors and the generator. It is not built.
+
+| Attempt | Change | Least overdrive at ff, 3.6 V, -40 C |
+|---|---|---|
+| 1 | window centred on `vcm` (this note) | -0.030 V |
+
+## Failures on the way
+
+**VF overshoot at wake-up.** The first centring amplifier ran on a 33 nA tail into the 3.2 pF Miller capacitor, and gs started at `vss`. At wake-up the sink was off, `vsl` rose to 0.7 V before the amplifier caught up, and VF overshot to 4.1 V and fell back at the output stage's pull-down over some 100 us. The wake bench at ss_cold gave 243 us of settling and 13.3 mV of error at the end of BOOST. A nine-fold tail while `run` is low still left `vsl` winding up: before BOOST the resistors' mirrors are not yet up, so a rising `vsl` leaks into their mirror nodes through the `vss` stacks, gs winds down to `vss`, and `vsl` jumped 0.7 V as BOOST joined the legs (scratch transient of the generator with three resistors at ss_cold). gs is now held at `vdda` until `boost` or `run` rises, and the tail is 25 times larger while `run` is low, so `vsl` rises once, from `vss`, during JOIN, and has settled 2 us before `run` at ss_cold.
+
+**vsl step at the end of BOOST.** BOOST doubles every current into `vsl`, and the sink, near triode at tt, let `vsl` fall 30 mV as BOOST ended and took some 30 us to restore it. VF lags `vsl` through its 1 MOhm filter, so S rose by that much at the moment the filter returned to normal speed. A second sink on the same gate now joins while boosted and leaves as BOOST ends, as the resistors' boost legs do, and the same scratch transient shows `vsl` within 1 mV across the edge.
+
+**Boost charge balance.** As BOOST ends, the bypassed lower halves of every stack leave full inversion and give charge back, and in the filter a charge at node B stays at `out` until the normal-mode poles take it away. With the stack on `vss`, the `vss` halves won at a terminal at 1.65 V and a pair of gate capacitors with their channels on `boost` took up about 30 fC per terminal. With the window on `vcm` the `vf` halves have 0.2 to 0.4 V more overdrive and the `vss` halves as much less, so the sign turned. In a scratch transient of the generator with three resistors, terminals held by sources, the four terminals at 1.65 V took -376 fC at ff_hot (code 6) as BOOST ended with those capacitors, -250 fC without them, against -125 fC with the stack on `vss`. The wake bench then gave 237 us of settling and 4.3 mV after `ready` at ff_hot. The capacitors are now inverted only while boosted, from an inverter between `vdda` and `vsl` on `boost`, and sit in the `vss` stacks' well. The same transient gives -149, +25 and +138 fC at ff_hot, tt (code 20) and ss_cold (code 39), against -125, +16 and +167 fC with the stack on `vss`.
+
+**VF spike at the end of BOOST.** The generator's own stacks do the same as `fast` falls: their lower halves give charge to `mid` and `top`, and VF rose 51 mV over its boosted level within a microsecond before settling 19 mV above it (scratch transient at ff_hot, code 6). Two gate capacitors that invert only in normal mode, 1.6/8 on `mid` against `vsl` and 1/8 on `top` against `vss`, take it up, and the excess of VF - VSL over its final level after BOOST falls from 329 to 7 mV us at ff_hot, 301 to 80 at tt and 156 to -57 at ss_cold. The 19 mV by which the normal VF sits above the boosted one is left as it was.
+
+**Step bench without JOIN.** The step bench raised `run` without `boost`, a sequence the sequencer never makes. gs was then released only at `run`, on the normal tail, and took some 200 us to slew down, while VF lagged `vsl` through its filter. The cutoffs fitted to the step spread from 2395 to 7512 Hz. The step bench now raises `boost` for the 15 us of JOIN before `run`, as the sequencer does.
