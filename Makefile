@@ -2,7 +2,7 @@
 
 CONFIG := signoff/kakri.toml
 CORNER ?= tt
-BENCHES := trim region step wake wake_mismatch thd noise supply sleep loop startup pump fres_dc headroom logic flow
+BENCHES := trim region step wake wake_edge wake_mismatch thd noise supply sleep loop startup pump fres_dc headroom logic flow
 JOBS ?= $(shell nproc)
 SIM := build/signoff/sim
 

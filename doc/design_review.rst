@@ -329,3 +329,10 @@ Boost, Wake-up sequence, CI time).
      - blocks cutoff and function when cold
      - window centred on ``vcm`` through ``vsl``
      - ``region``, ``trim`` and ``wake`` rows at -40 C (design note *Resistor window when cold*)
+   * - 39
+     - A 0.5 V step ending at an edge of the input range settled late at ff_hot and at ss, 105 C,
+       3.0 V, where the end of BOOST moved ``out`` most.
+     - blocks settling at the range edges
+     - balance capacitors on the generator's stacks; terminal balance redone for the centred window
+     - ``wake_edge`` rows at every corner and at ss, 105 C, 3.0 V (design note *Settling at the edges
+       of the input range*)

@@ -17,6 +17,13 @@ BURSTS = (
     {"start": 350e-6, "final": (620e-6, 645e-6), "end": 650e-6},
 )
 
+# The edge record: each burst lasts 450 us, so its settled level is taken over the last
+# 20 us, once even a residue that decays at the normal speed has gone.
+EDGE_BURSTS = (
+    {"start": 10e-6, "final": (440e-6, 459.5e-6), "end": 459.5e-6},
+    {"start": 500e-6, "final": (930e-6, 950e-6), "end": 950e-6},
+)
+
 # The mismatch record: en rises at 2 us and stays high, the settled level is taken just
 # before the gain step at 282 us, and the fit of that step starts 20 us before it.
 # The gain is the distance from that level to the level the fit settles at, over the input
@@ -63,11 +70,11 @@ def worst(bursts):
     return {name: max(burst[name] for burst in bursts) for name in bursts[0]}
 
 
-def figures(columns, logic_high):
+def figures(columns, logic_high, bursts=BURSTS):
     """Worst figures over the two bursts, and the DC gain between their settled levels."""
-    result = worst([burst_figures(columns, burst, logic_high) for burst in BURSTS])
+    result = worst([burst_figures(columns, burst, logic_high) for burst in bursts])
     time = columns["scale"]
-    first, second = (burst["final"] for burst in BURSTS)
+    first, second = (burst["final"] for burst in bursts)
     gain = measure.gain(
         measure.mean_between(time, columns["vin"], *first),
         measure.mean_between(time, columns["vin"], *second),

@@ -6,6 +6,7 @@ import pytest
 import measure
 import trim
 import trim_table
+import wake
 import wake_post
 import window_table
 
@@ -296,3 +297,49 @@ def test_window_table_missing_or_garbled(tmp_path, trim_output, region_output):
 def test_window_table_no_crossing(tmp_path):
     assert window_table.main([str(tmp_path / "tt" / "3.0" / "27")]) == 1
     assert window_table.main([]) == 1
+
+
+def test_wake_edge_deck():
+    # the edge run keeps the nominal deck and moves only its input
+    nominal = wake.wake_deck("header.spice", "cells.spice", 7)
+    edge = wake.wake_deck("header.spice", "cells.spice", 7, edge=True)
+    for line in wake.EDGE_LINES.values():
+        assert line in edge.splitlines() and line not in nominal.splitlines()
+    moved = tuple(start + " " for start in wake.EDGE_LINES)
+    assert [line for line in nominal.splitlines()[1:] if not line.startswith(moved)] == \
+        [line for line in edge.splitlines()[1:] if not line.startswith(moved)]
+
+
+def test_wake_edge_deck_without_input(tmp_path, monkeypatch):
+    deck = tmp_path / "tb" / "wake.sp"
+    deck.parent.mkdir()
+    text = (wake.ROOT / "tb" / "wake.sp").read_text()
+    deck.write_text("\n".join(line for line in text.splitlines() if not line.startswith("tran ")) + "\n")
+    monkeypatch.setattr(wake, "ROOT", tmp_path)
+    with pytest.raises(measure.MeasureError):
+        wake.wake_deck("header.spice", "cells.spice", 7, edge=True)
+
+
+def test_wake_edge_bursts():
+    # 450 us bursts to the range ends: a 4 kHz Butterworth enters a 5 mV band of its 0.4 V
+    # excursion (1.25%) for good after some 214 us, which the late settled level sees in full
+    time = np.linspace(0, 950e-6, 95001)
+    out = np.full_like(time, 1.65)
+    vin = np.full_like(time, 1.55)
+    first = (time >= 10e-6) & (time < 460e-6)
+    out[first] = 1.65 - 0.4 * butterworth_step(time[first] - 10e-6, 4000)
+    vin[time >= 10e-6] = 2.05
+    second = time >= 500e-6
+    out[second] = 1.65 + 0.4 * butterworth_step(time[second] - 500e-6, 4000)
+    vin[time >= 470e-6] = 1.75
+    vin[second] = 1.25
+    boost = np.where(((time > 30e-6) & (time < 170e-6)) | ((time > 520e-6) & (time < 660e-6)), 1.8, 0.0)
+    run = np.where(((time > 45e-6) & (time < 460e-6)) | (time > 535e-6), 1.8, 0.0)
+    ready = np.where(((time > 250e-6) & (time < 460e-6)) | (time > 740e-6), 1.8, 0.0)
+    record = {"scale": time, "out": out, "vin": vin, "boost": boost, "run": run, "ready": ready}
+    result = wake_post.figures(record, 1.8, wake_post.EDGE_BURSTS)
+    expected = min(t for t in np.arange(1, 440) * 1e-6 if np.all(np.abs(0.4 * butterworth_step(np.arange(t, 440e-6, 1e-7), 4000) - 0.4) <= 5e-3))
+    assert result["settle_us"] == pytest.approx(expected * 1e6, abs=1.5)
+    assert result["gain"] == pytest.approx(1.0, abs=2e-3)
+    with pytest.raises(measure.MeasureError):
+        wake_post.figures({name: values[time < 900e-6] for name, values in record.items()}, 1.8, wake_post.EDGE_BURSTS)
