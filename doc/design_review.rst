@@ -333,6 +333,7 @@ Boost, Wake-up sequence, CI time).
      - A 0.5 V step ending at an edge of the input range settled late at ff_hot and at ss, 105 C,
        3.0 V, where the end of BOOST moved ``out`` most.
      - blocks settling at the range edges
-     - balance capacitors on the generator's stacks; terminal balance redone for the centred window
+     - balance capacitors on the generator's stacks, terminal balance redone for the centred window;
+       ss, 105 C now settles in 182 us, ff_hot still in 266 us
      - ``wake_edge`` rows at every corner and at ss, 105 C, 3.0 V (design note *Settling at the edges
        of the input range*)

@@ -37,6 +37,12 @@ Trim bench, ff at -40 C: cutoff 4475.2 Hz before and 4148.8 Hz after at 3.6 V (4
 
 THD of the nominal part at tt, code 20, clock stopped (thd deck without mismatch): 22.9, 57.1 and 52.5 dB at -40, 27 and 105 C before, 50.4, 58.8 and 52.5 dB after.
 
+## Both ends of temperature
+
+With the window centred, these runs were made at -40 C and 105 C: the trim bench at ff at -40 C (rows), the region bench at -40 C at all three processes (rows), THD of the nominal part at tt at -40, 27 and 105 C (above), the wake bench at tt and ff at -40 C (`function_cold`, 0.997 at both in the sign-off run) and at ff_hot, the step bench at 105 C and 3.0 V at every process (drain margin 168 mV at ss, as before), and `wake_edge` at ss, 105 C, 3.0 V. The region bench was not run at 105 C, where S is widest and VSL sits on `vss`, nor at -40 C and 3.0 V with the pump running; `make window` runs the first of those with the clock stopped and has not been run on this circuit.
+
+The centring loop's step response was taken in a scratch transient at ff_hot (generator and three resistors, `vcm` stepped by 10 mV in normal mode): `mid` follows in about 12 us from 10% to 90%, with no overshoot. The loop was not run as an AC loop-gain measurement.
+
 ## What is still missed
 
 At ff, -40 C the trimmed S is 0.749 V (twice the 0.374 V of overdrive at rest), less than the 0.8 V of the input range, so no centring can keep both devices of a terminal above threshold at 1.25 and 2.05 V. Both ends sit 30 mV under it. The cutoff and the transfer hold there (4149 Hz, gain 0.9991, 4.9 mV of static error), because a device 30 mV into weak inversion carries little current next to its partner, but `core_saturation_cold` misses at ff and stays in `signoff/pending`.
@@ -46,6 +52,8 @@ S is 1/(βR) after trim, so only a smaller β widens the window at the same R. A
 | Attempt | Change | Least overdrive at ff, 3.6 V, -40 C |
 |---|---|---|
 | 1 | window centred on `vcm` (this note) | -0.030 V |
+
+The mismatch run's gain row (`function_mismatch`, a biquad fitted to the 0.5 V step after `ready`, levelled from 130 us of record) reads 0.983 to 1.022 on the eight samples at tt with the window centred, against 0.994 to 1.009 before. Samples 1 and 7, run to 800 us from the same decks, settle to a gain of 1.0042 and 0.9912, and `out` still drifts by about 1 mV over the last 100 us, so a slow component after the step biases the fitted level. Its source has not been found, and the row stands in `signoff/pending`.
 
 ## Failures on the way
 
