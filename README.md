@@ -31,41 +31,53 @@ quickly between telemetry bursts and raises `ready` once the output is valid.
 
 ## Results
 
-Figures from the sign-off run of commit fd24577 (`bash .ci/run` in a clean clone with an empty HOME,
-2026-12-25). The analog figures come from the schematic netlists in ngspice with all blocks on
-transistors (no layout is extracted yet), and equal those of the earlier runs of d42426a and 159f7d6.
-The logic figures come from Icarus and the OpenROAD flow. That run ended SIGNOFF OPEN: every row
-that is built is met, and the rows of the parts not built yet stand in `signoff/pending`. Noise is
-an estimate from `.noise`. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives
-high) and ff_hot (ff, 3.6 V, 105 C, passives low); a blank cell is a corner where the row is not
-run. The logic rows run once, at the flow's own corners where they have any, and their figure stands
-in the tt column.
+Figures from the sign-off run of commit 0936e41 (`bash .ci/run` in a clean clone with an empty
+HOME, 2026-12-26). The analog figures come from the schematic netlists in ngspice with all blocks on
+transistors (no layout is extracted yet). The logic figures come from Icarus and the OpenROAD flow.
+That run misses `settling_edge` and `ready_error_edge` at ff_hot, which were put in `signoff/pending` after it (commit 77c1e0a), so it ends SIGNOFF FAIL; when these figures were taken its two wake runs of `function_cold` and the planted faults had not ended. Every row that is built is met except the four listed in `signoff/pending`
+(below the table), and the rows of the parts not built yet stand there too. Noise is an estimate
+from `.noise`. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives high) and
+ff_hot (ff, 3.6 V, 105 C, passives low); a blank cell is a corner where the row is not run. The
+logic rows run once, at the flow's own corners where they have any, and their figure stands in the
+tt column.
+
+The trim code is the entry whose cutoff (AC from `vin` to `out`, clock stopped) at 27 C, `vdda`
+3.3 V and `vddl` 1.8 V lies nearest 4.0 kHz, found by the trim bench's bisection over the 16
+entries at the part's own process and passives, and it is then held over supply and temperature.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Cutoff after trim (Hz) | 3600 to 4400 | 4033 | 4073 | 3937 | met |
-| Attenuation at 40 kHz (dB) | at least 37 | 44.7 | 44.2 | 45.6 | met |
-| THD, 0.8 Vpp at 1 kHz, worst of 8 mismatch samples (dB) | at least 46 (stretch 56) | 46.2 (others 48.1 to 57.8) | | | met, stretch missed |
-| Settling to 1% from enable (us) | at most 250 (stretch 150) | 172.5 | 172.5 | 191.9 | met, stretch missed |
-| Output noise, 20 Hz to 20 kHz (uVrms) | at most 150 | 113.0 | 88.9 | 143.5 | met |
-| Active supply current (uA) | at most 50 | 29.1 | | | met |
-| Disabled supply current (nA) | at most 200 | | | 26.8 | met |
-| Whole-circuit DC gain after `ready` | 0.98 to 1.02 | 0.997 | 1.000 | 0.996 | met |
-| Loop phase margin in the biquad (deg) | at least 50 | 76.1 | 76.3 | 75.6 | met |
-| Bias start-up (us) | at most 20 | 9.9 | 10.6 | 8.8 | met |
-| Cutoff before trim, middle code (Hz) | reported | 4201 | 3467 | 5188 | reported |
-| Output error after `ready` (mV), project row | at most 5 | 1.08 | 0.60 | 2.62 | met |
-| The same, worst of 8 mismatch samples (mV), project row | at most 5 | 1.53 (others 0.22 to 1.31) | | | met |
-| DC gain, 8 mismatch samples, project row | 0.98 to 1.02 | 0.994 to 1.009 | | | met |
+| Cutoff after trim (Hz) | 3600 to 4400 | 4025 | 4061 | 3952 | met |
+| Attenuation at 40 kHz (dB) | at least 37 | 44.5 | 44.3 | 44.8 | met |
+| THD, 0.8 Vpp at 1 kHz, worst of 8 mismatch samples (dB) | at least 46 (stretch 56) | 53.8 (others 54.9 to 60.3) | | | met, stretch missed |
+| Settling to 1% from enable, 0.5 V step from 1.90 to 1.40 V and back (us) | at most 250 (stretch 150) | 174.6 | 172.6 | 174.8 | met, stretch missed |
+| Settling to 1% from enable, 0.5 V step to 2.05 V and to 1.25 V (us), project row | at most 250 | 174.2 | 186.1 | 265.9 | missed at ff_hot (pending) |
+| The same at ss, 105 C, 3.0 V (us), project row | at most 250 | | 181.8 | | met |
+| Output noise, 20 Hz to 20 kHz (uVrms) | at most 150 | 113.0 | 88.5 | 144.6 | met |
+| Active supply current, `vdda` only (uA) | at most 50 | 29.3 | | | met |
+| Disabled supply current (nA) | at most 200 | | | 29.4 | met |
+| Whole-circuit DC gain after `ready` | 0.98 to 1.02 | 0.997 | 0.998 | 0.996 | met |
+| The same at -40 C, tt and ff (project row) | 0.98 to 1.02 | not ended | | not ended | met in earlier runs (0.997 and 0.997) |
+| Loop phase margin in the biquad (deg) | at least 50 | 76.6 | 76.6 | 75.5 | met |
+| Bias start-up (us) | at most 20 | 9.9 | 10.5 | 8.8 | met |
+| Cutoff before trim, middle code (Hz) | reported | 4193 | 3419 | 5188 | reported |
+| Cutoff after trim at ff, -40 C, 3.6 V and 3.0 V (Hz), project rows | 3600 to 4400 | | | 4149, 4077 | met |
+| Least overdrive of the resistor stacks, `vin` at 1.25 and 2.05 V, -40 C (V), project row | at least 0 | 0.027 | 0.083 (3.3 V) | -0.030 | met at tt and ss, missed at ff (pending) |
+| Least Vds - Vdsat of the resistor stacks' drain ends, same (V), project row | at least 0 | 0.699 | 0.644 (3.3 V) | 1.037 | met |
+| Distance of `out` from its settled level after `ready` (mV), project row | at most 5 | 0.58 | 0.49 | 2.21 | met |
+| The same, worst of 8 mismatch samples (mV), project row | at most 5 | 2.02 (others 0.37 to 1.86) | | | met |
+| The same after steps to 2.05 V and to 1.25 V (mV), project row | at most 5 | 2.97 | 2.62 | 6.16 | missed at ff_hot (pending) |
+| The same at ss, 105 C, 3.0 V (mV), project row | at most 5 | | 2.97 | | met |
+| DC gain, 8 mismatch samples, project row | 0.98 to 1.02 | 0.983 to 1.022 | | | missed (pending) |
 | Distance of `out` from 1.65 V after `run` (V), project row | at most 0.5 | 0.27 | 0.27 | 0.28 | met |
-| Cutoff at 3.0 V, 27 C and 105 C, step fit with the pump (Hz), project row | 3600 to 4400 | 4008, 3849 | 3984, 3789 | 4035, 3889 | met |
-| Step-fit cutoff against AC cutoff (%), project row | at most 3 | 0.13 | | | met |
-| VF generator margin at 3.0 V, least of 27 C and 105 C (mV), project row | at least 100 | 1237 | 787 | 1640 | met |
-| `vf`-device drain margin at 3.0 V, least of 27 C and 105 C (mV), project row | at least 50 | 355 | 168 | 499 | met |
-| Largest `vfh`, ff at 3.6 V and vddl 1.98 V, -40 C and 105 C (V), project row | at most 5.5 | | | 5.24, 5.17 | met |
-| Negative noise contributions (% of the total), project row | at most 1 | 6e-8 | 1e-7 | 2e-6 | met |
+| Cutoff at 3.0 V, 27 C and 105 C, step fit with the pump (Hz), project row | 3600 to 4400 | 3994, 3837 | 3968, 3786 | 4022, 3895 | met |
+| Step-fit cutoff against AC cutoff (%), project row | at most 3 | 0.04 | | | met |
+| VF generator margin at 3.0 V, least of 27 C and 105 C (mV), project row | at least 100 | 1149 | 783 | 1407 | met |
+| `vf`-device drain margin at 3.0 V, least of 27 C and 105 C (mV), project row | at least 50 | 294 | 168 | 338 | met |
+| Largest `vfh`, ff at 3.6 V and vddl 1.98 V, -40 C and 105 C (V), project row | at most 5.5 | | | 5.23, 5.17 | met |
+| Negative noise contributions (% of the total), project row | at most 1 | 2e-09 | 3e-09 | 2e-06 | met |
 | Resistor current at zero volts (nA), project row | at most 5 | 0.58 | 0.58 | 0.15 | met |
-| Resistor nonlinearity over 0.8 V (%), project row | at most 1 | 0.14 | 0.48 | 0.06 | met |
+| Resistor nonlinearity over 0.8 V (%), project row | at most 1 | 0.05 | 0.12 | 0.06 | met |
 | Sequencer testbench failures, RTL | 0 | 0 | | | met |
 | Sequencer outputs X or Z after power-up, RTL | 0 | 0 | | | met |
 | Worst setup slack, slow and fast, 5% derate (ns) | at least 0 | 17.28 | | | met |
@@ -73,13 +85,30 @@ in the tt column.
 | Routing and antenna violations | 0 | 0 | | | met |
 | Testbench failures and unknown outputs on the routed netlist, project rows | 0 | 0 and 0 | | | met |
 
+The distance of `out` from its settled level is taken from `out`'s own settled level in each burst.
+The output's DC offset from -(vin - vcm) is not a row of the specification. The region bench prints
+it with the clock stopped at the conditions of its rows (4.9 mV at 2.05 V at ff, -40 C, design note
+*Resistor window when cold*), and the whole circuit's offset is not measured. The active supply
+current counts `vdda` alone. `kakri_analog` also draws 6.4 uA from `vddl` at tt (the pump's
+clocked plates and the level shifters, `logic_supply_ua` of the supply bench in the same run), so
+the IP draws 35.7 uA in all against the specification's 50 uA.
+
+Four project rows are missed and stand in `signoff/pending`. At ff, -40 C the trimmed S is
+0.75 V, under the 0.8 V input range, so even with the window centred the resistor devices at both
+ends of the range sit 30 mV under threshold; the cutoff and the transfer hold there. A 0.5 V step
+that ends at an edge of the input range settles late at ff_hot and is still more than 5 mV off at
+`ready` there (design note *Settling at the edges of the input range*). The DC gain fitted to the
+step after `ready` on the eight mismatch samples reads 0.983 to 1.022, outside 0.98 to 1.02 on
+one of them; two of those samples, run to 800 us, settle to 1.0042 and 0.9912,
+and the slow component that biases the fit has not been traced (design note *Resistor window when
+cold*).
+
 The wake waveforms of that run (`python3 tb/plot_wake.py` on each corner's folder, not committed)
-show `out` leaving 1.65 V the right way in both bursts at every corner, with A between 1.59 and
-1.71 V. Before `run`, while the clamps hold, `out` and B dip to 1.07 to 1.14 V for a few
-microseconds as the op-amp wakes up (design note *Op-amp and level shifters*). `vf` steps up by about
-20 mV as BOOST ends. At ff_hot `out` is still 4.5 mV above its final level when BOOST ends in the
-first burst, and the end of BOOST lifts it by about 1 mV, so it sits at the edge of the 5 mV band
-until 192 us after `en` (design note *Boosted settling at ss_cold*).
+show `out` leaving 1.65 V the right way in both bursts at every corner, with A between about 1.59
+and 1.71 V. Before `run`, while the clamps hold, `out` and B dip for a few microseconds as the
+op-amp wakes up (design note *Op-amp and level shifters*). `vf` comes up to its precharge level
+within about 15 us of `en` and rises once more, by 0.1 to 0.2 V, during JOIN, as the VF generator
+lifts `vsl` to centre the window; it does not overshoot.
 
 The sequencer has a bench of its own in Icarus, `logic` (`tb/logic.py` around the testbench
 `tb/kakri_seq_tb.sv`). The testbench counts clocks against the architecture's Wake-up sequence, with
@@ -136,20 +165,21 @@ is 4127 um2 and holds 199 cells (fill cells not counted), 1503 um2 of cell area.
 the pinned Python packages of `requirements.txt` and, from Debian's packages,
 any of ngspice, Icarus Verilog, Yosys, Magic, Netgen and KLayout that is
 missing; a tool still missing after that, OpenROAD and OpenROAD-flow-scripts included, fails the
-run). `make test` took 1878 s (31 minutes) on this project's 8-core machine in the run of fd24577,
-with nothing else running: the `spec` check 1795 s, the planted faults 82 s, the Python tests 54 s
-beside them. The same benches took 2503 s (the `spec` check 2376 s) in the run of 80104de, and the
-same analog benches 2158 to 2309 s in the runs of d42426a, 0fcdaf5 and 159f7d6, all with the same
-figures; the cause of that spread was not looked into. Either way the aim of 20 minutes is missed,
-and a 2-core machine would need an estimated 90 to 130 minutes. The aim is missed after three
-recorded attempts and stands as `ci_time` in `signoff/pending` (design note *CI time*).
+run). `make test` took more than 63 minutes (the sign-off had not ended when these figures were taken) on this project's 8-core machine in the run of 0936e41, with other
+single-thread ngspice runs beside it for most of that time (up to twelve at once), so the figure is
+an upper bound for that machine alone. That run adds the region, edge and cold rows to the benches
+of the earlier runs, which took 1878 to 2503 s with nothing else running. The aim of 20 minutes is
+missed, and a 2-core machine would need well over 90 minutes. The aim is missed after three
+recorded attempts and stands as `ci_time` in `signoff/pending` (design note *CI time*); the
+two-core run was not made.
 
 `make` on commit fd8e101, with its default eight jobs on this machine and nothing else running, ran
 all fifteen benches at tt in 980 s and exited 0. The only row it listed as missed is the stretch row
 settling_stretch (its list then still named the logic rows too, which print `met:` where the
 analog rows print `met on the schematic:`; the filter now takes both). The wake bench, the last to
 end, takes most of that time, so `make` misses its 10-minute aim on 8 cores, and `make_time` stands
-in `signoff/pending`.
+in `signoff/pending`. `make` now runs seventeen benches, with the region and edge benches, and has not
+been run since they were added.
 
 The project needs these tools on the path: ngspice (45, with XSPICE and its
 Icarus co-simulation library), Icarus Verilog, Yosys (with read_slang), OpenROAD,
