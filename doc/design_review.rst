@@ -305,7 +305,7 @@ Boost, Wake-up sequence, CI time).
        step at normal speed, and a TRIM of 40 clocks covered only 40 us of it, so ``out`` was still
        6.0 mV off at ``ready``. The ``vf`` step as BOOST ends (13 mV there) moves ``out`` by 0.2 mV.
      - blocks ``ready_error_mismatch``
-     - TRIM of 72 clocks, so ``ready`` rises 244 us after ``en``, inside the settling budget
+     - TRIM of 72 clocks, so ``ready`` rises 72 us after BOOST ends, inside the settling budget
      - the project row ``ready_error_mismatch`` (design note *Boosted settling at ss_cold*, attempt 4)
    * - 36
      - The sequencer's state register and outputs were cleared straight from ``por | ~en``, and ``en``
@@ -327,13 +327,14 @@ Boost, Wake-up sequence, CI time).
    * - 38
      - At ff, -40 C the trimmed ``vf`` devices sat below threshold: cutoff 4475 Hz, DC gain 1.032.
      - blocks cutoff and function when cold
-     - window centred on ``vcm`` through ``vsl``
+     - window centred on ``vcm`` through ``vsl``; a ``vf`` filter of 300 kOhm and 30 pF against the
+       deeper ``vf`` gates' signal coupling
      - ``region``, ``trim`` and ``wake`` rows at -40 C (design note *Resistor window when cold*)
    * - 39
      - A 0.5 V step ending at an edge of the input range settled late at ff_hot and at ss, 105 C,
        3.0 V, where the end of BOOST moved ``out`` most.
      - blocks settling at the range edges
-     - balance capacitors on the generator's stacks, terminal balance redone for the centred window;
-       ss, 105 C now settles in 182 us, ff_hot still in 266 us
+     - BOOST of 120 clocks in place of 140, so the normal poles take over before the boosted
+       response swings back through its level; ff_hot settles in 214 us
      - ``wake_edge`` rows at every corner and at ss, 105 C, 3.0 V (design note *Settling at the edges
        of the input range*)

@@ -335,12 +335,19 @@ xsink out ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=4 ad=3.48 as=3.48 pd
 * Cc, 0.3 pF: the output slews at tail/Cc during precharge
 xcc o1 out sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 
-* noise filter, 1 MOhm and 5 pF on top of the gate load
+* noise filter, 300 kOhm and 30 pF
+* The resistors' vf gates couple the signal into vf, and what the filter resistor lets
+* build up there bends the step response, so the resistor is low and the capacitor large.
 * While run is low all but 20 kOhm is shorted to precharge vf.
-xrf1 out rm vss sky130_fd_pr__res_high_po_0p35 l=980
+xrf1 out rm vss sky130_fd_pr__res_high_po_0p35 l=280
 xrf2 rm vf vss sky130_fd_pr__res_high_po_0p35 l=20
 xpre out runh rm vfh sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcf vf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcf1 vf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcf2 vf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcf3 vf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcf4 vf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcf5 vf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcf6 vf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * dac inverters, fast = boost | runb, pre = runb
 xi0p dacb0 dac0 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

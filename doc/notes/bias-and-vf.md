@@ -24,7 +24,7 @@ The centring amplifier is a symmetrical OTA, an NMOS pair on a 33 nA tail with P
 
 A second path keeps the DAC in its range with the clock stopped, when `vfh` sits at `vdda`. At the slow corner's trim point (ss, 27 C, 3.3 V) the centred top would need 3.24 V, more than the DAC can give under 3.3 V, and a single loop would then squeeze the stack: its current and S would fall, and R would rise. Two NMOS followers in isolated p-wells shift `top` and `vfh` down, the narrow one on `vfh` (1/8 against 8/2) by about 0.2 V more. Once `top` comes within that of `vfh`, a pair with twice the centring tail pushes gs up harder than the OTA can pull it down, so the stack slides down and keeps its current, as far as `vss`. At the trim point of the slow corner it slides all the way, and the DAC gives the same 193.6 nA at code 39 as the stack on `vss` did (196.7 nA with 3.6 V of room). With the pump running `top` sits more than 1 V under `vfh` and this path is off.
 
-The diode voltage reaches `vf` through a two-stage follower. Both inputs are shifted down by matched NMOS followers so the NMOS pair keeps its drain headroom at ss_cold. The output device is a 40/1 PMOS in weak inversion, whose VDSsat is under 40 mV. A 1 MOhm res_high_po and 5 pF MIM filter follow the stage, and the resistor makes thermal noise in `.noise`. VF still carries 268 uVrms from 10 Hz to 100 kHz (scratch `.noise` at tt), mostly flicker noise of the 1/4 reference mirrors below the filter corner. It reaches the filter output only by modulating R with the signal, so the specification's `.noise` at rest does not see it.
+The diode voltage reaches `vf` through a two-stage follower. Both inputs are shifted down by matched NMOS followers so the NMOS pair keeps its drain headroom at ss_cold. The output device is a 40/1 PMOS in weak inversion, whose VDSsat is under 40 mV. A 300 kOhm res_high_po and 30 pF MIM filter follow the stage, and the resistor makes thermal noise in `.noise`. The resistor is low and the capacitor large because the resistors' `vf` gates couple the signal into `vf` (design note *Resistor window when cold*, section Gain step after ready). With the earlier 1 MOhm and 5 pF filter VF carried 268 uVrms from 10 Hz to 100 kHz (scratch `.noise` at tt), mostly flicker noise of the 1/4 reference mirrors below the filter corner. It reaches the filter output only by modulating R with the signal, so the specification's `.noise` at rest does not see it.
 
 While `run` is low the generator precharges `vf`. It shorts all but 20 kOhm of the filter resistor, triples the first-stage tail and shorts six of the eight devices in each diode with the reference at 19 of 80 units. The four-fold current charges the 1.5 pF of diode gates quickly, and 19 rather than 20 units make up for the short stacks reading about 1.5% low.
 

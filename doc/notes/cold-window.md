@@ -39,7 +39,17 @@ THD of the nominal part at tt, code 20, clock stopped (thd deck without mismatch
 
 ## Both ends of temperature
 
-With the window centred, these runs were made at -40 C and 105 C: the trim bench at ff at -40 C (rows), the region bench at -40 C at all three processes (rows), THD of the nominal part at tt at -40, 27 and 105 C (above), the wake bench at tt and ff at -40 C (`function_cold`, 0.997 at both in the sign-off run) and at ff_hot, the step bench at 105 C and 3.0 V at every process (drain margin 168 mV at ss, as before), and `wake_edge` at ss, 105 C, 3.0 V. The region bench was not run at 105 C, where S is widest and VSL sits on `vss`, nor at -40 C and 3.0 V with the pump running; `make window` runs the first of those with the clock stopped and has not been run on this circuit.
+With the window centred, these runs were made at -40 C and 105 C: the trim bench at ff at -40 C (rows), the region bench at -40 C at all three processes (rows), THD of the nominal part at tt at -40, 27 and 105 C (above), the wake bench at tt and ff at -40 C (`function_cold`) and at ff_hot, the step bench at 105 C and 3.0 V at every process (drain margin 168 mV at ss, as before), and `wake_edge` at ss, 105 C, 3.0 V.
+
+`make window` ran the trim and region benches at every crossing of tt, ss and ff (each with its corner's passives) with 3.0 and 3.6 V and -40, 27 and 105 C, with the clock stopped, on the circuit with the 300 kOhm `vf` filter and BOOST at 120 clocks, before the commit that brought them in. Least overdrive (V) and static gain:
+
+| Process | 3.6 V, -40 C | 3.6 V, 27 C | 3.6 V, 105 C | 3.0 V, -40 C | 3.0 V, 27 C | 3.0 V, 105 C |
+|---|---|---|---|---|---|---|
+| tt | 0.032, 0.9989 | 0.224, 0.9990 | 0.452, 0.9990 | -0.105, 0.9988 | -0.019, 0.9990 | 0.182, 0.9993 |
+| ss | 0.095, 0.9987 | 0.319, 0.9988 | 0.532, 0.9989 | -0.126, 0.9987 | 0.067, 0.9991 | 0.182, 0.9994 |
+| ff | -0.030, 0.9991 | 0.136, 0.9991 | 0.352, 0.9991 | -0.097, 0.9989 | -0.041, 0.9990 | 0.103, 0.9994 |
+
+At 3.6 V only ff at -40 C misses, as in the rows. At 3.0 V the static state is capped: with the clock stopped `vfh` is released to `vdda` and VF cannot rise above about `vdda` - 0.1 V, so the window slides down, and the trim bench's AC cutoff at 105 C reads 3420 Hz at tt and 2897 Hz at ss. With the pump running VF does not depend on `vdda`, and the step fits of `cutoff_low_supply` at 3.0 V and 105 C (3837 Hz at tt, 3786 Hz at ss in the sign-off run of 0936e41) stand for that state. The region bench was not run with the pump running. Least Vds - Vdsat stayed above 0.19 V at every crossing, and the static gain within 0.9987 to 0.9994.
 
 The centring loop's step response was taken in a scratch transient at ff_hot (generator and three resistors, `vcm` stepped by 10 mV in normal mode): `mid` follows in about 12 us from 10% to 90%, with no overshoot. The loop was not run as an AC loop-gain measurement.
 
@@ -53,7 +63,21 @@ S is 1/(βR) after trim, so only a smaller β widens the window at the same R. A
 |---|---|---|
 | 1 | window centred on `vcm` (this note) | -0.030 V |
 
-The mismatch run's gain row (`function_mismatch`, a biquad fitted to the 0.5 V step after `ready`, levelled from 130 us of record) reads 0.983 to 1.022 on the eight samples at tt with the window centred, against 0.994 to 1.009 before. Samples 1 and 7, run to 800 us from the same decks, settle to a gain of 1.0042 and 0.9912, and `out` still drifts by about 1 mV over the last 100 us, so a slow component after the step biases the fitted level. Its source has not been found, and the row stands in `signoff/pending`.
+## Gain step after ready
+
+The resistors' `vf` devices have their gates on `vf` and their channels on the terminals, so a terminal that moves pushes charge into `vf` through their gate capacitance. With the window centred these devices sit 0.2 to 0.4 V deeper in inversion than before, and that capacitance grew. The filter resistor after the generator holds the charge on `vf` for its time constant, and the area of the `vf` excursion is the charge times the filter resistance, whatever the capacitor. R follows S, so the step response stops being a biquad.
+
+The mismatch run's gain row (`function_mismatch`) fits a biquad to the 0.5 V step after `ready` and levels it from 130 us of record. With the 1 MOhm and 5 pF filter the fitted gain read 0.983 to 1.022 on the eight samples at tt (sign-off run of 0936e41), against 0.994 to 1.009 with the stack on `vss`. Samples 1 and 7 of that run, continued to 800 us, settle to 1.0042 and 0.9912. In a scratch copy of the mismatch deck (pump replaced by a DC `vfh`), `vf` rose more than 20 mV at the gain step, fell 5 mV under its level 90 us later and came back over some 200 us. The scratch copies draw their mismatch in the order of their own netlists, so each is a sample of its own, and only the fit's distance from the level that `out` reaches at 700 us compares.
+
+| `vf` filter | Fit minus level, first sample | Fit minus level, second sample |
+|---|---|---|
+| 1 MOhm, 5 pF | +0.80% | +0.60% |
+| 1 kOhm, 5 pF (diagnostic) | +0.02% | -0.07% |
+| 300 kOhm, 30 pF | +0.20% | +0.11% |
+| 200 kOhm, 25 pF | +0.06% | +0.02% |
+| 200 kOhm, 45 pF | +0.07% | +0.03% |
+
+The filter is now 300 kOhm and 30 pF. With some 4.5 pF of gate load (1536 um2 of `vf` gate in the three resistors) its time constant is 10.4 us against 9.7 us before, so the pump's ripple on `vf` is filtered as before, and the charge that the precharge draws from `vfh` grows from about 30 to 110 pC. 200 kOhm would need 45 pF to keep the ripple and would draw 150 pC. With the new filter and BOOST at 120 clocks, `signoff sim signoff/kakri.toml wake_mismatch --corner tt` (before the commit that brought them in) gives a fitted gain of 0.989 to 1.003 on the eight samples, with an rms residual of 131 to 134 uV where it was 206 uV, and at most 2.64 mV after `ready`. Sample 5, the lowest, continued to 700 us from the same deck, reaches a gain of 0.9875 over the last 20 us, where `out` still rings by some 0.3 mV, against 0.9886 from the fit, and `vf` now rises 9 mV at the step and falls 2.5 mV under its level 100 us later. These are new draws: the added capacitors change the order in which ngspice draws the mismatch, and the trim entries of samples 7 and 8 moved with it. While `run` is low the 30 pF must be charged from `vfh`, and the pump's reservoir dips close to VF during the precharge (to 2.9 V at ff_hot and 2.3 V at ss_cold in the wake bench, from 3.6 and 3.0 V before). The precharge then ends 4 to 8 us later, and at ss, 105 C, 3.0 V `vf` reaches its precharge level about 1 us before JOIN and 16 us before `run` releases the clamps (`wake_edge` run above). VF moves during JOIN anyway, as the generator lifts `vsl`, and that run settles in time. The pump bench gives `vf_ripple_mv` 0.24 and 0.36 at ff at -40 C and 105 C (0.42 and 0.57 before) and `vfh_start_us` 13.3 and 14.3 (8.8 and 9.3 before), and the noise bench 144.7 uVrms at ff_hot (144.6 before), from `signoff sim` runs of the same circuit.
 
 ## Failures on the way
 

@@ -17,6 +17,6 @@ twice.
 
 The bridge now has one threshold, 0.9 V, which is near mid-rail for `vddl`
 from 1.62 to 1.98 V. The clock edge then reads as one clean 0 to 1 step, and
-the counts match the RTL: BOOST lasts 140 us and `ready` rises 40 us after it
-ends, the TRIM count of that time (it is 72 clocks now) (`wake` at tt, and a plain ngspice run of the sequencer alone with the
+the counts match the RTL: BOOST lasted 140 us and `ready` rose 40 us after it
+ended, the counts of that time (BOOST is 120 clocks and TRIM 72 now) (`wake` at tt, and a plain ngspice run of the sequencer alone with the
 bridges, 220 us).
