@@ -31,11 +31,11 @@ quickly between telemetry bursts and raises `ready` once the output is valid.
 
 ## Results
 
-Figures from the sign-off run of commit 0936e41 (`bash .ci/run` in a clean clone with an empty
+Figures from the sign-off run of commit 2f8a0a8 (`bash .ci/run` in a clean clone with an empty
 HOME, 2026-12-26). The analog figures come from the schematic netlists in ngspice with all blocks on
 transistors (no layout is extracted yet). The logic figures come from Icarus and the OpenROAD flow.
-That run misses `settling_edge` and `ready_error_edge` at ff_hot, which were put in `signoff/pending` after it (commit 77c1e0a), so it ended SIGNOFF FAIL on those two alone; both planted faults were caught and the 152 Python tests passed. Every row that is built is met except the four listed in `signoff/pending`
-(below the table), and the rows of the parts not built yet stand there too. Noise is an estimate
+That run ended SIGNOFF OPEN, with both planted faults caught and the 152 Python tests passed. Every row that is built is met except the least overdrive at ff, -40 C,
+which stands in `signoff/pending` (below the table) with the rows of the parts not built yet. Noise is an estimate
 from `.noise`. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives high) and
 ff_hot (ff, 3.6 V, 105 C, passives low); a blank cell is a corner where the row is not run. The
 logic rows run once, at the flow's own corners where they have any, and their figure stands in the
@@ -47,41 +47,41 @@ entries at the part's own process and passives, and it is then held over supply 
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Cutoff after trim (Hz) | 3600 to 4400 | 4025 | 4061 | 3952 | met |
-| Attenuation at 40 kHz (dB) | at least 37 | 44.5 | 44.3 | 44.8 | met |
-| THD, 0.8 Vpp at 1 kHz, worst of 8 mismatch samples (dB) | at least 46 (stretch 56) | 53.8 (others 54.9 to 60.3) | | | met, stretch missed |
-| Settling to 1% from enable, 0.5 V step from 1.90 to 1.40 V and back (us) | at most 250 (stretch 150) | 174.6 | 172.6 | 174.8 | met, stretch missed |
-| Settling to 1% from enable, 0.5 V step to 2.05 V and to 1.25 V (us), project row | at most 250 | 174.2 | 186.1 | 265.9 | missed at ff_hot (pending) |
-| The same at ss, 105 C, 3.0 V (us), project row | at most 250 | | 181.8 | | met |
-| Output noise, 20 Hz to 20 kHz (uVrms) | at most 150 | 113.0 | 88.5 | 144.6 | met |
+| Cutoff after trim (Hz) | 3600 to 4400 | 4038 | 4074 | 3968 | met |
+| Attenuation at 40 kHz (dB) | at least 37 | 42.2 | 41.9 | 43.1 | met |
+| THD, 0.8 Vpp at 1 kHz, worst of 8 mismatch samples (dB) | at least 46 (stretch 56) | 53.3 (others 58.7 to 62.4) | | | met, stretch missed |
+| Settling to 1% from enable, 0.5 V step from 1.90 to 1.40 V and back (us) | at most 250 (stretch 150) | 172.8 | 167.7 | 211.1 | met, stretch missed |
+| Settling to 1% from enable, 0.5 V step to 2.05 V and to 1.25 V (us), project row | at most 250 | 181.2 | 199.8 | 214.1 | met |
+| The same at ss, 105 C, 3.0 V (us), project row | at most 250 | | 208.0 | | met |
+| Output noise, 20 Hz to 20 kHz (uVrms) | at most 150 | 113.1 | 88.4 | 144.7 | met |
 | Active supply current, `vdda` only (uA) | at most 50 | 29.3 | | | met |
 | Disabled supply current (nA) | at most 200 | | | 29.4 | met |
-| Whole-circuit DC gain after `ready` | 0.98 to 1.02 | 0.997 | 0.998 | 0.996 | met |
-| The same at -40 C, tt and ff (project row) | 0.98 to 1.02 | 0.997 | | 0.997 | met |
-| Loop phase margin in the biquad (deg) | at least 50 | 76.6 | 76.6 | 75.5 | met |
-| Bias start-up (us) | at most 20 | 9.9 | 10.5 | 8.8 | met |
-| Cutoff before trim, middle code (Hz) | reported | 4193 | 3419 | 5188 | reported |
-| Cutoff after trim at ff, -40 C, 3.6 V and 3.0 V (Hz), project rows | 3600 to 4400 | | | 4149, 4077 | met |
+| Whole-circuit DC gain after `ready` | 0.98 to 1.02 | 0.996 | 0.997 | 0.996 | met |
+| The same at -40 C, tt and ff (project row) | 0.98 to 1.02 | 0.997 | | 0.996 | met |
+| Loop phase margin in the biquad (deg) | at least 50 | 76.6 | 76.6 | 75.6 | met |
+| Bias start-up (us) | at most 20 | 9.8 | 10.5 | 8.8 | met |
+| Cutoff before trim, middle code (Hz) | reported | 4207 | 3428 | 5211 | reported |
+| Cutoff after trim at ff, -40 C, 3.6 V and 3.0 V (Hz), project rows | 3600 to 4400 | | | 4162, 4090 | met |
 | Least overdrive of the resistor stacks, `vin` at 1.25 and 2.05 V, -40 C (V), project row | at least 0 | 0.027 | 0.083 (3.3 V) | -0.030 | met at tt and ss, missed at ff (pending) |
 | Least Vds - Vdsat of the resistor stacks' drain ends, same (V), project row | at least 0 | 0.699 | 0.644 (3.3 V) | 1.037 | met |
-| Distance of `out` from its settled level after `ready` (mV), project row | at most 5 | 0.58 | 0.49 | 2.21 | met |
-| The same, worst of 8 mismatch samples (mV), project row | at most 5 | 2.02 (others 0.37 to 1.86) | | | met |
-| The same after steps to 2.05 V and to 1.25 V (mV), project row | at most 5 | 2.97 | 2.62 | 6.16 | missed at ff_hot (pending) |
-| The same at ss, 105 C, 3.0 V (mV), project row | at most 5 | | 2.97 | | met |
-| DC gain, 8 mismatch samples, project row | 0.98 to 1.02 | 0.983 to 1.022 | | | missed (pending) |
+| Distance of `out` from its settled level after `ready` (mV), project row | at most 5 | 0.87 | 0.63 | 3.60 | met |
+| The same, worst of 8 mismatch samples (mV), project row | at most 5 | 2.64 (others 0.18 to 1.47) | | | met |
+| The same after steps to 2.05 V and to 1.25 V (mV), project row | at most 5 | 2.45 | 2.13 | 4.36 | met |
+| The same at ss, 105 C, 3.0 V (mV), project row | at most 5 | | 2.40 | | met |
+| DC gain, 8 mismatch samples, project row | 0.98 to 1.02 | 0.989 to 1.003 | | | met |
 | Distance of `out` from 1.65 V after `run` (V), project row | at most 0.5 | 0.27 | 0.27 | 0.28 | met |
-| Cutoff at 3.0 V, 27 C and 105 C, step fit with the pump (Hz), project row | 3600 to 4400 | 3994, 3837 | 3968, 3786 | 4022, 3895 | met |
-| Step-fit cutoff against AC cutoff (%), project row | at most 3 | 0.04 | | | met |
-| VF generator margin at 3.0 V, least of 27 C and 105 C (mV), project row | at least 100 | 1149 | 783 | 1407 | met |
-| `vf`-device drain margin at 3.0 V, least of 27 C and 105 C (mV), project row | at least 50 | 294 | 168 | 338 | met |
+| Cutoff at 3.0 V, 27 C and 105 C, step fit with the pump (Hz), project row | 3600 to 4400 | 4001, 3844 | 3975, 3792 | 4029, 3903 | met |
+| Step-fit cutoff against AC cutoff (%), project row | at most 3 | 0.17 | | | met |
+| VF generator margin at 3.0 V, least of 27 C and 105 C (mV), project row | at least 100 | 1150 | 783 | 1409 | met |
+| `vf`-device drain margin at 3.0 V, least of 27 C and 105 C (mV), project row | at least 50 | 295 | 169 | 339 | met |
 | Largest `vfh`, ff at 3.6 V and vddl 1.98 V, -40 C and 105 C (V), project row | at most 5.5 | | | 5.23, 5.17 | met |
-| Negative noise contributions (% of the total), project row | at most 1 | 2e-09 | 3e-09 | 2e-06 | met |
+| Negative noise contributions (% of the total), project row | at most 1 | 1e-09 | 3e-09 | 2e-06 | met |
 | Resistor current at zero volts (nA), project row | at most 5 | 0.58 | 0.58 | 0.15 | met |
 | Resistor nonlinearity over 0.8 V (%), project row | at most 1 | 0.05 | 0.12 | 0.06 | met |
 | Sequencer testbench failures, RTL | 0 | 0 | | | met |
 | Sequencer outputs X or Z after power-up, RTL | 0 | 0 | | | met |
-| Worst setup slack, slow and fast, 5% derate (ns) | at least 0 | 17.28 | | | met |
-| Worst hold slack, slow and fast, 5% derate (ns) | at least 0 | 0.120 | | | met |
+| Worst setup slack, slow and fast, 5% derate (ns) | at least 0 | 17.25 | | | met |
+| Worst hold slack, slow and fast, 5% derate (ns) | at least 0 | 0.132 | | | met |
 | Routing and antenna violations | 0 | 0 | | | met |
 | Testbench failures and unknown outputs on the routed netlist, project rows | 0 | 0 and 0 | | | met |
 
@@ -93,22 +93,20 @@ current counts `vdda` alone. `kakri_analog` also draws 6.4 uA from `vddl` at tt 
 clocked plates and the level shifters, `logic_supply_ua` of the supply bench in the same run), so
 the IP draws 35.7 uA in all against the specification's 50 uA.
 
-Four project rows are missed and stand in `signoff/pending`. At ff, -40 C the trimmed S is
-0.75 V, under the 0.8 V input range, so even with the window centred the resistor devices at both
-ends of the range sit 30 mV under threshold; the cutoff and the transfer hold there. A 0.5 V step
-that ends at an edge of the input range settles late at ff_hot and is still more than 5 mV off at
-`ready` there (design note *Settling at the edges of the input range*). The DC gain fitted to the
-step after `ready` on the eight mismatch samples reads 0.983 to 1.022, outside 0.98 to 1.02 on
-one of them; two of those samples, run to 800 us, settle to 1.0042 and 0.9912,
-and the slow component that biases the fit has not been traced (design note *Resistor window when
-cold*).
+One project row is missed and stands in `signoff/pending`. At ff, -40 C the trimmed S is 0.75 V,
+under the 0.8 V input range, so even with the window centred the resistor devices at both ends of
+the range sit 30 mV under threshold; the cutoff and the transfer hold there (design note *Resistor
+window when cold*). A 0.5 V step that ends at an edge of the input range leaves `out` 0.4 V from
+rest, and BOOST ends after 120 clocks so that such a step settles in time at every corner (design
+note *Settling at the edges of the input range*).
 
 The wake waveforms of that run (`python3 tb/plot_wake.py` on each corner's folder, not committed)
-show `out` leaving 1.65 V the right way in both bursts at every corner, with A between about 1.59
+show `out` leaving 1.65 V the right way in both bursts at every corner, with A between about 1.58
 and 1.71 V. Before `run`, while the clamps hold, `out` and B dip for a few microseconds as the
 op-amp wakes up (design note *Op-amp and level shifters*). `vf` comes up to its precharge level
-within about 15 us of `en` and rises once more, by 0.1 to 0.2 V, during JOIN, as the VF generator
-lifts `vsl` to centre the window; it does not overshoot.
+within about 4 us of the precharge's start at tt and ff_hot and 6 us at ss_cold, while the 30 pF of
+its filter pull `vfh` down to 2.3 to 2.9 V, and it rises once more, by 0.2 to 0.35 V, during JOIN, as
+the VF generator lifts `vsl` to centre the window; it does not overshoot.
 
 The sequencer has a bench of its own in Icarus, `logic` (`tb/logic.py` around the testbench
 `tb/kakri_seq_tb.sv`). The testbench counts clocks against the architecture's Wake-up sequence, with
@@ -133,20 +131,20 @@ its synchroniser) by the logic bench's row, with four failed checks.
 
 `kakri_seq` goes through the kit's stock OpenROAD flow on sky130hd (`flow/`), timed at a slow
 corner (ss, 1.60 V, -40 C) and a fast one (ff, 1.95 V, -40 C) with a 5% derate, and routed to
-GDS. The figures below are from the `flow` bench (`signoff sim signoff/kakri.toml flow logic`) on
-commit 36169a7, 2026-12-25. The same bench then runs the logic testbench on the routed netlist,
+GDS. The figures below are from the `flow` bench of the sign-off run of commit 2f8a0a8,
+2026-12-26. The same bench then runs the logic testbench on the routed netlist,
 with no failure and no unknown output. The constraints, the choice of corners and the failures met
 on the way are in the design note *Sequencer through the OpenROAD flow*.
 
 | Row | Limit | Slow | Fast | Status |
 |---|---|---|---|---|
-| Worst setup slack (ns) | at least 0 | 17.28 | 19.26 | met |
-| Worst hold slack (ns) | at least 0 | 0.88 | 0.120 | met |
+| Worst setup slack (ns) | at least 0 | 17.25 | 19.26 | met |
+| Worst hold slack (ns) | at least 0 | 0.76 | 0.132 | met |
 
 Detailed routing ends with no DRC error and no antenna violation, against a limit of 0. The block
-is 4127 um2 and holds 199 cells (fill cells not counted), 1503 um2 of cell area.
+is 3796 um2 and holds 190 cells (fill cells not counted), 1391 um2 of cell area.
 
-![Routed kakri_seq, from the flow bench on commit 36169a7 (make layout-picture)](doc/kakri_seq_layout.png)
+![Routed kakri_seq, from `make flow` on the sources of commit 2f8a0a8 (make layout-picture)](doc/kakri_seq_layout.png)
 
 ## Use
 
@@ -165,13 +163,12 @@ is 4127 um2 and holds 199 cells (fill cells not counted), 1503 um2 of cell area.
 the pinned Python packages of `requirements.txt` and, from Debian's packages,
 any of ngspice, Icarus Verilog, Yosys, Magic, Netgen and KLayout that is
 missing; a tool still missing after that, OpenROAD and OpenROAD-flow-scripts included, fails the
-run). `.ci/run` took 68.8 minutes (the `spec` check 4027 s, the planted faults 98 s) on this project's 8-core machine in the run of 0936e41, with other
-single-thread ngspice runs beside it for most of that time (up to twelve at once), so the figure is
-an upper bound for that machine alone. That run adds the region, edge and cold rows to the benches
-of the earlier runs, which took 1878 to 2503 s with nothing else running. The aim of 20 minutes is
-missed, and a 2-core machine would need well over 90 minutes. The aim is missed after three
-recorded attempts and stands as `ci_time` in `signoff/pending` (design note *CI time*); the
-two-core run was not made.
+run). `.ci/run` took 64.8 minutes (3886 s: the `spec` check 3745 s, the planted faults 138 s, the
+Python tests beside them) on this project's 8-core machine in the run of 2f8a0a8, with nothing else
+running. The aim of 20 minutes is missed. The run folders span some 427 run-minutes, so a 2-core
+machine would need an estimated 160 to 215 minutes, over the 120-minute limit there.
+The aim is missed after three recorded attempts and stands as `ci_time` in `signoff/pending`
+(design note *CI time*); the two-core run (`taskset -c 0,1 bash .ci/run`) was not made.
 
 `make` on commit fd8e101, with its default eight jobs on this machine and nothing else running, ran
 all fifteen benches at tt in 980 s and exited 0. The only row it listed as missed is the stretch row

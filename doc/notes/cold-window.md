@@ -77,7 +77,7 @@ The mismatch run's gain row (`function_mismatch`) fits a biquad to the 0.5 V ste
 | 200 kOhm, 25 pF | +0.06% | +0.02% |
 | 200 kOhm, 45 pF | +0.07% | +0.03% |
 
-The filter is now 300 kOhm and 30 pF. With some 4.5 pF of gate load (1536 um2 of `vf` gate in the three resistors) its time constant is 10.4 us against 9.7 us before, so the pump's ripple on `vf` is filtered as before, and the charge that the precharge draws from `vfh` grows from about 30 to 110 pC. 200 kOhm would need 45 pF to keep the ripple and would draw 150 pC. With the new filter and BOOST at 120 clocks, `signoff sim signoff/kakri.toml wake_mismatch --corner tt` (before the commit that brought them in) gives a fitted gain of 0.989 to 1.003 on the eight samples, with an rms residual of 131 to 134 uV where it was 206 uV, and at most 2.64 mV after `ready`. Sample 5, the lowest, continued to 700 us from the same deck, reaches a gain of 0.9875 over the last 20 us, where `out` still rings by some 0.3 mV, against 0.9886 from the fit, and `vf` now rises 9 mV at the step and falls 2.5 mV under its level 100 us later. These are new draws: the added capacitors change the order in which ngspice draws the mismatch, and the trim entries of samples 7 and 8 moved with it. While `run` is low the 30 pF must be charged from `vfh`, and the pump's reservoir dips close to VF during the precharge (to 2.9 V at ff_hot and 2.3 V at ss_cold in the wake bench, from 3.6 and 3.0 V before). The precharge then ends 4 to 8 us later, and at ss, 105 C, 3.0 V `vf` reaches its precharge level about 1 us before JOIN and 16 us before `run` releases the clamps (`wake_edge` run above). VF moves during JOIN anyway, as the generator lifts `vsl`, and that run settles in time. The pump bench gives `vf_ripple_mv` 0.24 and 0.36 at ff at -40 C and 105 C (0.42 and 0.57 before) and `vfh_start_us` 13.3 and 14.3 (8.8 and 9.3 before), and the noise bench 144.7 uVrms at ff_hot (144.6 before), from `signoff sim` runs of the same circuit.
+The filter is now 300 kOhm and 30 pF. With some 4.5 pF of gate load (1536 um2 of `vf` gate in the three resistors) its time constant is 10.4 us against 9.7 us before, so the pump's ripple on `vf` is filtered as before, and the charge that the precharge draws from `vfh` grows from about 30 to 110 pC. 200 kOhm would need 45 pF to keep the ripple and would draw 150 pC. With the new filter and BOOST at 120 clocks, `signoff sim signoff/kakri.toml wake_mismatch --corner tt` (before the commit that brought them in) gives a fitted gain of 0.989 to 1.003 on the eight samples, with an rms residual of 131 to 134 uV where it was 206 uV, and at most 2.64 mV after `ready`. Sample 5, the lowest, continued to 700 us from the same deck, reaches a gain of 0.9875 over the last 20 us, where `out` still rings by some 0.3 mV, against 0.9886 from the fit, and `vf` now rises 9 mV at the step and falls 2.5 mV under its level 100 us later. These are new draws: the added capacitors change the order in which ngspice draws the mismatch, and the trim entries of samples 7 and 8 moved with it. While `run` is low the 30 pF must be charged from `vfh`, and the pump's reservoir dips close to VF during the precharge (to 2.9 V at ff_hot and 2.3 V at ss_cold in the wake bench, from 3.6 and 3.0 V before). The precharge then ends 4 to 8 us later, and at ss, 105 C, 3.0 V `vf` reaches its precharge level about 1 us before JOIN and 16 us before `run` releases the clamps (`wake_edge` run above). VF moves during JOIN anyway, as the generator lifts `vsl`, and that run settles in time. The pump bench gives `vf_ripple_mv` 0.24 and 0.36 at ff at -40 C and 105 C (0.42 and 0.57 before) and `vfh_start_us` 13.3 and 14.3 (8.8 and 9.3 before), and the noise bench 144.7 uVrms at ff_hot (144.6 before), from `signoff sim` runs of the same circuit. In the sign-off run of commit 2f8a0a8 the attenuation at 40 kHz reads 42.2, 41.9 and 43.1 dB at tt, ss_cold and ff_hot, where the run of 0936e41 gave 44.5, 44.3 and 44.8 dB, against the 37 dB limit, with the cutoffs within 16 Hz of before. That cause was not traced. A likely one is that `vf`, stiffer now at 40 kHz, no longer follows the terminals through the gate capacitance, so the resistors keep more of their conductance there. The worst THD sample reads 53.3 dB against 53.8 dB, and the other seven 58.7 to 62.4 dB against 54.9 to 60.3 dB.
 
 ## Failures on the way
 

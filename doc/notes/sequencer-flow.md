@@ -44,18 +44,19 @@ removal like any other path. Only the synchronisers' first stages see a release 
 
 ## Results
 
-From the `flow` bench (`signoff sim signoff/kakri.toml flow logic`) on commit 36169a7, 2026-12-25,
-with the flow on two cores.
+From the `flow` bench of the sign-off run of commit 2f8a0a8, 2026-12-26, with the flow on two
+cores.
 
 | Figure | Slow | Fast |
 |---|---|---|
-| Worst setup slack (ns) | 17.28 | 19.26 |
-| Worst hold slack (ns) | 0.88 | 0.120 |
+| Worst setup slack (ns) | 17.25 | 19.26 |
+| Worst hold slack (ns) | 0.76 | 0.132 |
 
-The worst setup path is the 20 ns bound from `trim` to `dac[3]`, and the worst hold path is the
-removal check of the counter's clear from the `en` synchroniser. Detailed routing ends with no
-DRC error and no antenna violation. The block is 4127 um2 and holds 199 cells, 1503 um2 of cell
-area with fill cells not counted. The testbench passes on the routed netlist (0 failures, 0
+In that run's final report the worst setup path is the 20 ns bound from `trim[1]` to `dac[0]`, and
+the worst hold path is a bit of the counter back into itself (0.13 ns), ahead of the removal check
+of the counter's clear from the `en` synchroniser (0.21 ns). Detailed routing ends with no DRC
+error and no antenna violation. The block is 3796 um2 and holds 190 cells, 1391 um2 of cell area
+with fill cells not counted. The testbench passes on the routed netlist (0 failures, 0
 unknown outputs). The bench takes about 70 s.
 
 ## Failures on the way
