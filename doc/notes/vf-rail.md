@@ -38,6 +38,8 @@ The pump bench runs the whole analog part with the clock through the level shift
 | ff_hot (3.6 V, `vddl` 1.98 V, 105 C) | 5.169 | 5.103 | 4.339 V | 0.76 V | 0.50 | 66 mV | 9.3 | 5.17 |
 | ff_hot at -40 C | 5.234 | 5.189 | 3.238 V | 1.95 V | 0.35 | 44 mV | 8.3 | 5.23 |
 
+The table is from the circuit before the window was centred. In the sign-off run of commit 2f8a0a8, with the centred window and the 300 kOhm, 30 pF `vf` filter, the pump bench gives at ff_hot and at ff, -40 C: `vfh_max_v` 5.165 and 5.231, VF at code 63 4.214 and 3.122 V, `vf_ripple_mv` 0.36 and 0.24, and `vfh_start_us` 14.3 and 13.3. The larger filter capacitor pulls `vfh` down further while it precharges, which sets the later start (design note *Resistor window when cold*, section Gain step after ready). The tt and ss rows of the table were not run again.
+
 At ss, 105 C and 3.0 V the top code reaches 3.91 V, above the 3.5 V that the trimmed part needs there, with 0.37 V left across the output stage. The worst gate stress in the pump is the latch PMOS with its gate at `vss` and its n-well at `vfh`, so it equals the largest `vfh`, 5.23 V at ff and -40 C. A 0.3 mV ripple on a VF near 3.5 V moves S by under 0.02%.
 
 With the clock static, `vfh` sits 3 mV under `vdda` through the release switch. The headroom bench at ss_cold then gives VF = 2.664 V at code 23 and 2.944 V at code 63, as in the first circuit (2.664 V and 2.945 V).
