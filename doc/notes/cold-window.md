@@ -65,7 +65,7 @@ S is 1/(βR) after trim, so only a smaller β widens the window at the same R. A
 
 ## Gain step after ready
 
-The resistors' `vf` devices have their gates on `vf` and their channels on the terminals, so a terminal that moves pushes charge into `vf` through their gate capacitance. With the window centred these devices sit 0.2 to 0.4 V deeper in inversion than before, and that capacitance grew. The filter resistor after the generator holds the charge on `vf` for its time constant, and the area of the `vf` excursion is the charge times the filter resistance, whatever the capacitor. R follows S, so the step response stops being a biquad.
+The resistors' `vf` devices have their gates on `vf` and their channels on the terminals, so a terminal that moves pushes charge into `vf` through their gate capacitance. With the window centred these devices sit 0.2 to 0.4 V deeper in inversion than before, so that capacitance is larger, by an amount we did not measure. The filter resistor after the generator holds the charge on `vf` for its time constant, and the area of the `vf` excursion is the charge times the filter resistance, whatever the capacitor. R follows S, so the step response stops being a biquad.
 
 The mismatch run's gain row (`function_mismatch`) fits a biquad to the 0.5 V step after `ready` and levels it from 130 us of record. With the 1 MOhm and 5 pF filter the fitted gain read 0.983 to 1.022 on the eight samples at tt (sign-off run of 0936e41), against 0.994 to 1.009 with the stack on `vss`. Samples 1 and 7 of that run, continued to 800 us, settle to 1.0042 and 0.9912. In a scratch copy of the mismatch deck (pump replaced by a DC `vfh`), `vf` rose more than 20 mV at the gain step, fell 5 mV under its level 90 us later and came back over some 200 us. The scratch copies draw their mismatch in the order of their own netlists, so each is a sample of its own, and only the fit's distance from the level that `out` reaches at 700 us compares.
 
