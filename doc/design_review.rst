@@ -325,11 +325,10 @@ Boost, Wake-up sequence, CI time).
      - ``logic`` (pulses between edges, for one clock, across an edge, and a drop halfway through the
        precharge, each followed by a late rise)
    * - 38
-     - At ff, -40 C the trimmed ``vf`` devices sat below threshold: cutoff 4475 Hz, DC gain 1.032.
-     - blocks cutoff and function when cold
-     - window centred on ``vcm`` through ``vsl``; a ``vf`` filter of 300 kOhm and 30 pF against the
-       deeper ``vf`` gates' signal coupling
-     - ``region``, ``trim`` and ``wake`` rows at -40 C (design note *Resistor window when cold*)
+     - At ff, -40 C the trimmed ``vf`` devices sat below threshold (4475 Hz, gain 1.032).
+     - blocks cutoff and gain when cold
+     - window centred on ``vcm``, longer stacks at codes under 16, 300 kOhm ``vf`` filter
+     - ``region``, ``trim`` and ``wake`` rows at -40 C
    * - 39
      - A 0.5 V step ending at an edge of the input range settled late at ff_hot and at ss, 105 C,
        3.0 V, where the end of BOOST moved ``out`` most.

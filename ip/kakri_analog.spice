@@ -11,9 +11,9 @@ xpump vfh pclk pd pdb vdda vddl vss kakri_pump
 xvfgen vf vsl vcm ibias_vfgen dac0 dac1 dac2 dac3 dac4 dac5 boost boostb run runb pd pdb vfh vdda vss kakri_vfgen
 
 * MFB core
-xr1 vin a vf vsl ibias_fres1 boost boostb pd pdb vdda vss kakri_fres
-xr2 a out vf vsl ibias_fres2 boost boostb pd pdb vdda vss kakri_fres
-xr3 a b vf vsl ibias_fres3 boost boostb pd pdb vdda vss kakri_fres
+xr1 vin a vf vsl ibias_fres1 boost boostb pd pdb dac4 dac5 vdda vss kakri_fres
+xr2 a out vf vsl ibias_fres2 boost boostb pd pdb dac4 dac5 vdda vss kakri_fres
+xr3 a b vf vsl ibias_fres3 boost boostb pd pdb dac4 dac5 vdda vss kakri_fres
 xamp vcm b out ibias_opamp pd pdb vdda vss kakri_opamp
 
 * Cg, 18 units of 48.3 um, A to vss

@@ -59,22 +59,49 @@ OUT = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_suffix(".s
 L = []
 L.append("* linearised MOS floating resistor")
 L.append("* Typed out by ip/kakri_fres.py: edit the script, not this file.")
-L.append(".subckt kakri_fres n1 n2 vf vsl ibias boost boostb pd pdb vdda vss")
+L.append(".subckt kakri_fres n1 n2 vf vsl ibias boost boostb pd pdb dac4 dac5 vdda vss")
 L.append("")
+def range_switch(name, a, b, well):
+    """Transmission gate that shorts an extension device unless the code is under 16."""
+    return [mos(f"{name}n4", a, "dac4", b, well, 'n', 2, 0.5),
+            mos(f"{name}n5", a, "dac5", b, well, 'n', 2, 0.5),
+            mos(f"{name}p4", a, "dac4b", b, "vdda", 'p', 2, 0.5),
+            mos(f"{name}p5", a, "dac5b", b, "vdda", 'p', 2, 0.5)]
+
 heads = {"m1": ["* square-law stacks, equal to the VF generator's diodes",
                  "* m1 and m4 each sit in an isolated p-well tied to the stack source",
                  "* boost shorts the lower half of every stack, through a transmission gate",
-                 "* on the vf stacks, whose switch sources follow the signal"],
+                 "* on the vf stacks, whose switch sources follow the signal",
+                 "* Codes under 16, which only fast parts trim to, open the range switches and",
+                 "* leave two 11.2 um extensions in each stack: beta falls by 160/182.4, the VF",
+                 "* generator's reference rises 1.3 times, so R stays put while S, the terminal's",
+                 "* window, grows 1.14 times where it is shortest (fast and cold). The",
+                 "* extensions sit inside the stack, one in each half, so xm*_1 and xm*_8 stay",
+                 "* the source-end and drain-end devices and boost still shorts half"],
          "m3": ["* m3 and m2 share one isolated p-well at vsl, the VF generator's stack bottom"]}
 for name, d, g, s in (("m1", "x1", "vf", "n1"), ("m4", "x4", "vf", "n2"),
                       ("m3", "d3", "n1", "vsl"), ("m2", "d2", "n2", "vsl")):
     L += heads.get(name, [])
-    lines, nodes = stack(name, d, g, s, s, 8, 'n', 1.6, 20)
-    L += lines
-    L.append(mos(f"xs{name}", nodes[4], "boost", s, s, 'n', 1, 0.5))
+    order = [("8", d, f"{name}_7e", 20), ("et", f"{name}_7e", f"{name}_7", 11.2),
+             ("7", f"{name}_7", f"{name}_6", 20), ("6", f"{name}_6", f"{name}_5", 20),
+             ("5", f"{name}_5", f"{name}_4", 20), ("4", f"{name}_4", f"{name}_3", 20),
+             ("3", f"{name}_3", f"{name}_2", 20), ("2", f"{name}_2", f"{name}_1e", 20),
+             ("eb", f"{name}_1e", f"{name}_1", 11.2), ("1", f"{name}_1", s, 20)]
+    for place, drain, source, length in order:
+        L.append(mos(f"x{name}_{place}", drain, g, source, s, 'n', 1.6, length))
+    L.append(mos(f"xs{name}", f"{name}_4", "boost", s, s, 'n', 1, 0.5))
     if g == "vf":
-        L.append(mos(f"xs{name}p", nodes[4], "boostb", s, "vdda", 'p', 1, 0.5))
+        L.append(mos(f"xs{name}p", f"{name}_4", "boostb", s, "vdda", 'p', 1, 0.5))
+    L += range_switch(f"xr{name}t", f"{name}_7e", f"{name}_7", s)
+    L += range_switch(f"xr{name}b", f"{name}_1e", f"{name}_1", s)
     L.append("")
+
+L.append("* range lines")
+L.append(mos("xd4p", "dac4b", "dac4", "vdda", "vdda", 'p', 1, 0.5))
+L.append(mos("xd4n", "dac4b", "dac4", "vss", "vss", 'n', 1, 0.5))
+L.append(mos("xd5p", "dac5b", "dac5", "vdda", "vdda", 'p', 1, 0.5))
+L.append(mos("xd5n", "dac5b", "dac5", "vss", "vss", 'n', 1, 0.5))
+L.append("")
 
 # charge balance
 L.append("* boost charge balance")

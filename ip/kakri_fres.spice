@@ -1,53 +1,105 @@
 * linearised MOS floating resistor
 * Typed out by ip/kakri_fres.py: edit the script, not this file.
-.subckt kakri_fres n1 n2 vf vsl ibias boost boostb pd pdb vdda vss
+.subckt kakri_fres n1 n2 vf vsl ibias boost boostb pd pdb dac4 dac5 vdda vss
 
 * square-law stacks, equal to the VF generator's diodes
 * m1 and m4 each sit in an isolated p-well tied to the stack source
 * boost shorts the lower half of every stack, through a transmission gate
 * on the vf stacks, whose switch sources follow the signal
-xm1_8 x1 vf m1_7 n1 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* Codes under 16, which only fast parts trim to, open the range switches and
+* leave two 11.2 um extensions in each stack: beta falls by 160/182.4, the VF
+* generator's reference rises 1.3 times, so R stays put while S, the terminal's
+* window, grows 1.14 times where it is shortest (fast and cold). The
+* extensions sit inside the stack, one in each half, so xm*_1 and xm*_8 stay
+* the source-end and drain-end devices and boost still shorts half
+xm1_8 x1 vf m1_7e n1 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm1_et m1_7e vf m1_7 n1 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=11.2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xm1_7 m1_7 vf m1_6 n1 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xm1_6 m1_6 vf m1_5 n1 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xm1_5 m1_5 vf m1_4 n1 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xm1_4 m1_4 vf m1_3 n1 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xm1_3 m1_3 vf m1_2 n1 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xm1_2 m1_2 vf m1_1 n1 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm1_2 m1_2 vf m1_1e n1 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm1_eb m1_1e vf m1_1 n1 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=11.2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xm1_1 m1_1 vf n1 n1 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xsm1 m1_4 boost n1 n1 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsm1p m1_4 boostb n1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrm1tn4 m1_7e dac4 m1_7 n1 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrm1tn5 m1_7e dac5 m1_7 n1 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrm1tp4 m1_7e dac4b m1_7 vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrm1tp5 m1_7e dac5b m1_7 vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrm1bn4 m1_1e dac4 m1_1 n1 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrm1bn5 m1_1e dac5 m1_1 n1 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrm1bp4 m1_1e dac4b m1_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrm1bp5 m1_1e dac5b m1_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-xm4_8 x4 vf m4_7 n2 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm4_8 x4 vf m4_7e n2 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm4_et m4_7e vf m4_7 n2 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=11.2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xm4_7 m4_7 vf m4_6 n2 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xm4_6 m4_6 vf m4_5 n2 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xm4_5 m4_5 vf m4_4 n2 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xm4_4 m4_4 vf m4_3 n2 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xm4_3 m4_3 vf m4_2 n2 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xm4_2 m4_2 vf m4_1 n2 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm4_2 m4_2 vf m4_1e n2 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm4_eb m4_1e vf m4_1 n2 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=11.2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xm4_1 m4_1 vf n2 n2 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xsm4 m4_4 boost n2 n2 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsm4p m4_4 boostb n2 vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrm4tn4 m4_7e dac4 m4_7 n2 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrm4tn5 m4_7e dac5 m4_7 n2 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrm4tp4 m4_7e dac4b m4_7 vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrm4tp5 m4_7e dac5b m4_7 vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrm4bn4 m4_1e dac4 m4_1 n2 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrm4bn5 m4_1e dac5 m4_1 n2 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrm4bp4 m4_1e dac4b m4_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrm4bp5 m4_1e dac5b m4_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * m3 and m2 share one isolated p-well at vsl, the VF generator's stack bottom
-xm3_8 d3 n1 m3_7 vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm3_8 d3 n1 m3_7e vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm3_et m3_7e n1 m3_7 vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=11.2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xm3_7 m3_7 n1 m3_6 vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xm3_6 m3_6 n1 m3_5 vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xm3_5 m3_5 n1 m3_4 vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xm3_4 m3_4 n1 m3_3 vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xm3_3 m3_3 n1 m3_2 vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xm3_2 m3_2 n1 m3_1 vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm3_2 m3_2 n1 m3_1e vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm3_eb m3_1e n1 m3_1 vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=11.2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xm3_1 m3_1 n1 vsl vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xsm3 m3_4 boost vsl vsl sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrm3tn4 m3_7e dac4 m3_7 vsl sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrm3tn5 m3_7e dac5 m3_7 vsl sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrm3tp4 m3_7e dac4b m3_7 vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrm3tp5 m3_7e dac5b m3_7 vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrm3bn4 m3_1e dac4 m3_1 vsl sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrm3bn5 m3_1e dac5 m3_1 vsl sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrm3bp4 m3_1e dac4b m3_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrm3bp5 m3_1e dac5b m3_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-xm2_8 d2 n2 m2_7 vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm2_8 d2 n2 m2_7e vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm2_et m2_7e n2 m2_7 vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=11.2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xm2_7 m2_7 n2 m2_6 vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xm2_6 m2_6 n2 m2_5 vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xm2_5 m2_5 n2 m2_4 vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xm2_4 m2_4 n2 m2_3 vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xm2_3 m2_3 n2 m2_2 vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xm2_2 m2_2 n2 m2_1 vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm2_2 m2_2 n2 m2_1e vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xm2_eb m2_1e n2 m2_1 vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=11.2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xm2_1 m2_1 n2 vsl vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xsm2 m2_4 boost vsl vsl sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrm2tn4 m2_7e dac4 m2_7 vsl sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrm2tn5 m2_7e dac5 m2_7 vsl sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrm2tp4 m2_7e dac4b m2_7 vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrm2tp5 m2_7e dac5b m2_7 vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrm2bn4 m2_1e dac4 m2_1 vsl sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrm2bn5 m2_1e dac5 m2_1 vsl sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrm2bp4 m2_1e dac4b m2_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrm2bp5 m2_1e dac5b m2_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* range lines
+xd4p dac4b dac4 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd4n dac4b dac4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd5p dac5b dac5 vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd5n dac5b dac5 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * boost charge balance
 * As boost ends, the bypassed lower halves leave full inversion and the charge they

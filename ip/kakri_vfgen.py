@@ -45,6 +45,12 @@ add("* fast drops 40 units, which doubles every DAC cell. pre drops 21 more, a l
 add("* over four times, because the short precharge stack reads about 1.5% low.")
 for i in range(10):
     add(f"xrefn{i+1} refsink ibias vss vss {n(1,4)}")
+add("* Three more input units while the code is under 16, the resistors' long range:")
+add("* I_VF 1.3 times, so S grows as the resistors' beta falls and R stays put.")
+for i in range(3):
+    add(f"xrefw{i+1} refsink ibias refw4 vss {n(1,4)}")
+add(f"xrefw4 refw4 dacb4 refw5 vss {n(2,0.5)}")
+add(f"xrefw5 refw5 dacb5 vss vss {n(2,0.5)}")
 add("* Cascode with its gate at vdda, so the sinks no longer see vfh through pref. Without")
 add("* it the reference moved 1.6% between the released and the pumped rail.")
 add(f"xrefk pref vdda refsink vss {n(2,1)}")

@@ -38,7 +38,8 @@ vcm cm 0 1.65
 vdiff diff 0 0
 e1 n1 cm diff 0 0.5
 e2 n2 cm diff 0 -0.5
-xdut n1 n2 vf vsl ibias boost boostb pd pdb vdda 0 kakri_fres
+* dac4 high, dac5 low: the normal range of codes 16 and over
+xdut n1 n2 vf vsl ibias boost boostb pd pdb vdda 0 vdda 0 kakri_fres
 
 * KLU, the sparse solver for this size of matrix (not for .noise, which it breaks)
 .options klu

@@ -39,9 +39,9 @@ cw_vfh vfh 0 100f
 vlow low 0 1.25
 vmid mid 0 1.65
 vhigh high 0 2.05
-xr1 low high vf vsl ibias_fres1 boost boostb pd pdb vdda 0 kakri_fres
-xr2 mid mid vf vsl ibias_fres2 boost boostb pd pdb vdda 0 kakri_fres
-xr3 high low vf vsl ibias_fres3 boost boostb pd pdb vdda 0 kakri_fres
+xr1 low high vf vsl ibias_fres1 boost boostb pd pdb dac4 dac5 vdda 0 kakri_fres
+xr2 mid mid vf vsl ibias_fres2 boost boostb pd pdb dac4 dac5 vdda 0 kakri_fres
+xr3 high low vf vsl ibias_fres3 boost boostb pd pdb dac4 dac5 vdda 0 kakri_fres
 
 * KLU, the sparse solver for this size of matrix (not for .noise, which it breaks)
 .options klu

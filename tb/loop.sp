@@ -44,9 +44,9 @@ xshift en clk run_l boost_l dac_l0 dac_l1 dac_l2 dac_l3 dac_l4 dac_l5 bias_ok_l 
 xbias ibias_opamp ibias_vfgen ibias_fres1 ibias_fres2 ibias_fres3 bias_ok pd pdb vdda 0 kakri_bias
 xpump vfh pclk pd pdb vdda vddl 0 kakri_pump
 xvfgen vf vsl vcm ibias_vfgen dac0 dac1 dac2 dac3 dac4 dac5 boost boostb run runb pd pdb vfh vdda 0 kakri_vfgen
-xr1 vin a vf vsl ibias_fres1 boost boostb pd pdb vdda 0 kakri_fres
-xr2 a out vf vsl ibias_fres2 boost boostb pd pdb vdda 0 kakri_fres
-xr3 a b vf vsl ibias_fres3 boost boostb pd pdb vdda 0 kakri_fres
+xr1 vin a vf vsl ibias_fres1 boost boostb pd pdb dac4 dac5 vdda 0 kakri_fres
+xr2 a out vf vsl ibias_fres2 boost boostb pd pdb dac4 dac5 vdda 0 kakri_fres
+xr3 a b vf vsl ibias_fres3 boost boostb pd pdb dac4 dac5 vdda 0 kakri_fres
 xamp vcm b amp_out ibias_opamp pd pdb vdda 0 kakri_opamp
 vinj out amp_out dc 0 ac 0
 iinj 0 out dc 0 ac 0

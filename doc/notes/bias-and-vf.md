@@ -12,7 +12,7 @@ The start-up circuit is two long PMOS in series that feed ng while `bias_ok` is 
 
 ## VF generator
 
-The bias line enters a diode of fifteen 1/4 units. Ten such units feed a reference diode of 80 PMOS units (0.5/4), which mirrors into the DAC: 16 fixed units plus dac[5:0] in binary weights, 4.2 nA a unit at tt. I_VF at code 23 is 39 units, 0.165 uA. The DAC current feeds two stacks equal to the resistor stacks, a vss-type diode and above it a vf-type diode, each in its own p-well with its body at its source. BOOST shorts the lower four devices of each stack with a 1/0.5 NMOS, as in `kakri_fres`, and takes 40 units out of the reference so that every DAC cell carries twice its current.
+The bias line enters a diode of fifteen 1/4 units. Ten such units, thirteen at codes under 16, feed a reference diode of 80 PMOS units (0.5/4), which mirrors into the DAC: 16 fixed units plus dac[5:0] in binary weights, 4.2 nA a unit at tt. I_VF at code 23 is 39 units, 0.165 uA. The three extra input units, switched through two NMOS in series on the inverses of `dac4` and `dac5`, raise I_VF 1.3 times for the resistors' long range, so R holds while their β falls (design note *Resistor window when cold*, section Long range for fast parts). The DAC current feeds two stacks equal to the resistor stacks, a vss-type diode and above it a vf-type diode, each in its own p-well with its body at its source. BOOST shorts the lower four devices of each stack with a 1/0.5 NMOS, as in `kakri_fres`, and takes 40 units out of the reference so that every DAC cell carries twice its current.
 
 ### Window centring
 

@@ -2,7 +2,7 @@
 
 A terminal of the floating resistor is linear while both of its devices conduct in saturation: from VSL + VT, where its `vss` device turns on, to VF - VT, where its `vf` device turns off. With the `vss` devices' sources on `vss` that window started at VT and was S = VF - 2VT wide. After trim S follows 1/β, so it shrinks when cold while VT rises, and a fast part, which trims to a low code, has the smallest S. At ff, -40 C the `vf` devices were below threshold even at rest, the resistors no longer followed R = 1/(βS), and the trimmed cutoff and the DC transfer failed. The locked corners never put the fast or the typical process at -40 C, so no row saw it.
 
-The cure is the centred window of the design note *Bias and VF generator* (section Window centring). The VF generator's stack hangs from `vsl`, held so that its middle node sits at `vcm`, and the `vss` devices' sources go to `vsl`. Every terminal's window is then VCM ± S/2 wherever S is short.
+The cure is the centred window of the design note *Bias and VF generator* (section Window centring). The VF generator's stack hangs from `vsl`, held so that its middle node sits at `vcm`, and the `vss` devices' sources go to `vsl`. Every terminal's window is then VCM ± S/2 wherever S is short. Centring leaves the width, and at ff, -40 C S was still under the 0.8 V input range, so the codes that fast parts trim to also select a long range of the resistor stacks, with a lower β and a wider window (section Long range for fast parts).
 
 ## Region bench and rows
 
@@ -41,27 +41,47 @@ THD of the nominal part at tt, code 20, clock stopped (thd deck without mismatch
 
 With the window centred, these runs were made at -40 C and 105 C: the trim bench at ff at -40 C (rows), the region bench at -40 C at all three processes (rows), THD of the nominal part at tt at -40, 27 and 105 C (above), the wake bench at tt and ff at -40 C (`function_cold`) and at ff_hot, the step bench at 105 C and 3.0 V at every process (drain margin 168 mV at ss, as before), and `wake_edge` at ss, 105 C, 3.0 V.
 
-`make window` ran the trim and region benches at every crossing of tt, ss and ff (each with its corner's passives) with 3.0 and 3.6 V and -40, 27 and 105 C, with the clock stopped, on the circuit with the 300 kOhm `vf` filter and BOOST at 120 clocks, before the commit that brought them in. Least overdrive (V) and static gain:
+With the long range, `signoff sim` runs at the ff corner's process and passives, before the commit that brought it in, gave at -40 C a cutoff of 4182 Hz (3.6 V) and 4108 Hz (3.0 V), a least overdrive of 0.022 V, `function_cold` 0.9964 and a largest `vfh` of 5.231 V, and at 105 C (ff_hot, 3.6 V) settling of 211.4 us with 3.62 mV after `ready`, `wake_edge` settling of 214.4 us with 4.22 mV after `ready`, noise of 149.3 uVrms, 75.4 degrees of phase margin and a largest `vfh` of 5.165 V. The step bench at 3.0 V and 105 C gave 3892 Hz and 259 mV of drain margin. THD was not run at ff, where the specification does not judge it, and `wake_edge` was not run at ff, -40 C. The wake waveforms at ff_hot and at ff, -40 C (`out`, A, B, `vf`, `vfh`, `boost`, `run`, `ready`) were plotted beside those of the sign-off run of 2f8a0a8 and differ only in `vf`, about 0.1 V higher at ff_hot and 0.05 V higher at -40 C, as S/2 grows.
+
+`make window` ran the trim and region benches at every crossing of tt, ss and ff (each with its corner's passives) with 3.0 and 3.6 V and -40, 27 and 105 C, with the clock stopped, on the circuit with the long range, before the commit that brought it in. Least overdrive (V) and static gain:
 
 | Process | 3.6 V, -40 C | 3.6 V, 27 C | 3.6 V, 105 C | 3.0 V, -40 C | 3.0 V, 27 C | 3.0 V, 105 C |
 |---|---|---|---|---|---|---|
 | tt | 0.032, 0.9989 | 0.224, 0.9990 | 0.452, 0.9990 | -0.105, 0.9988 | -0.019, 0.9990 | 0.182, 0.9993 |
-| ss | 0.095, 0.9987 | 0.319, 0.9988 | 0.532, 0.9989 | -0.126, 0.9987 | 0.067, 0.9991 | 0.182, 0.9994 |
-| ff | -0.030, 0.9991 | 0.136, 0.9991 | 0.352, 0.9991 | -0.097, 0.9989 | -0.041, 0.9990 | 0.103, 0.9994 |
+| ss | 0.094, 0.9987 | 0.319, 0.9988 | 0.532, 0.9989 | -0.126, 0.9987 | 0.067, 0.9991 | 0.182, 0.9994 |
+| ff | 0.022, 0.9991 | 0.212, 0.9991 | 0.449, 0.9991 | -0.083, 0.9989 | -0.038, 0.9991 | 0.188, 0.9994 |
 
-At 3.6 V only ff at -40 C misses, as in the rows. At 3.0 V the static state is capped: with the clock stopped `vfh` is released to `vdda` and VF cannot rise above about `vdda` - 0.1 V, so the window slides down, and the trim bench's AC cutoff at 105 C reads 3420 Hz at tt and 2897 Hz at ss. With the pump running VF does not depend on `vdda`, and the step fits of `cutoff_low_supply` at 3.0 V and 105 C (3837 Hz at tt, 3786 Hz at ss in the sign-off run of 0936e41) stand for that state. The region bench was not run with the pump running. Least Vds - Vdsat stayed above 0.19 V at every crossing, and the static gain within 0.9987 to 0.9994.
+At 3.6 V every crossing meets. At 3.0 V the static state is capped: with the clock stopped `vfh` is released to `vdda` and VF cannot rise above about `vdda` - 0.1 V, so the window slides down, and the trim bench's AC cutoff at 105 C reads 3415 Hz at tt, 2892 Hz at ss and 3574 Hz at ff. With the pump running VF does not depend on `vdda`, and the step fits of `cutoff_low_supply` at 3.0 V and 105 C (3844 Hz at tt, 3792 Hz at ss in the sign-off run of 2f8a0a8, 3892 Hz at ff above) stand for that state. The region bench was not run with the pump running, so the least overdrive of the running state at 3.0 V is not measured. Least Vds - Vdsat stayed above 0.20 V at every crossing, and the static gain within 0.9987 to 0.9994. Without the long range the ff row read -0.030, 0.136, 0.352, -0.097, -0.041 and 0.103 V (the same command on commit 2f8a0a8's circuit).
 
 The centring loop's step response was taken in a scratch transient at ff_hot (generator and three resistors, `vcm` stepped by 10 mV in normal mode): `mid` follows in about 12 us from 10% to 90%, with no overshoot. The loop was not run as an AC loop-gain measurement.
 
-## What is still missed
+## Long range for fast parts
 
-At ff, -40 C the trimmed S is 0.749 V (twice the 0.374 V of overdrive at rest), less than the 0.8 V of the input range, so no centring can keep both devices of a terminal above threshold at 1.25 and 2.05 V. Both ends sit 30 mV under it. The cutoff and the transfer hold there (4149 Hz, gain 0.9991, 4.9 mV of static error), because a device 30 mV into weak inversion carries little current next to its partner, but `core_saturation_cold` misses at ff and stays in `signoff/pending`.
+At ff, -40 C the centred window still fell short. The trimmed S there was 0.749 V (twice the 0.374 V of overdrive at rest), less than the 0.8 V of the input range, so both ends of the range sat 30 mV under threshold. The cutoff and the transfer held (4149 Hz, gain 0.9991, 4.9 mV of static error), because a device 30 mV into weak inversion carries little current next to its partner, but `core_saturation_cold` missed.
 
-S is 1/(βR) after trim, so only a smaller β widens the window at the same R. A uniformly smaller β raises VF by the same share where S is largest, at ss, 105 C, 3.0 V, where the `vf`-device drains keep 168 mV at rest and about 100 mV over the swing against 50 mV, and where VSL already sits on `vss`. The 7% that ff, -40 C needs would take the drains there into triode. What fits is the switched β range of the architecture's section VF rail: a lower-β range chosen at wake-up wherever VF has room, which needs a comparator, a range step in the sequencer and switched stack extensions in all three resistors and the generator. It is not built.
+S is 1/(βR) after trim, so only a smaller β widens the window at the same R. A uniform change of β does not fit. It raises VF where S is already largest, at ss, 105 C, 3.0 V, where VSL sits on `vss` and the `vf`-device drains keep 169 mV, and it moves the ss trim point (27 C, 3.3 V, clock stopped) above the static ceiling. Attempt 2 below measured both.
 
-| Attempt | Change | Least overdrive at ff, 3.6 V, -40 C |
+The trim code tells which parts need the room. Combining S = sqrt(8 I_VF/β) for the generator's diodes with R = 1/(βS) gives S = 8 I_VF R, and R is what the trim sets, so at 27 C the code measures S within the capacitor's spread. Fast parts trim to codes under 16 (entries 0 to 5; the ff corner takes code 6, tt code 20 and ss code 39). For those codes every resistor stack keeps two more 1.6/11.2 devices in series, one in each half, so β falls to 160/182.4 of its value, and the generator's reference takes three more input units, so I_VF rises 1.3 times, which is (182.4/160)². R stays where the code puts it and S grows 1.14 times. The trim table does not change, and the range follows `dac4` and `dac5` with no new port or sequencer state. Each extension is shorted by a transmission gate of two NMOS (on `dac4` and `dac5`) and two PMOS (on their inverses), 2/0.5 each. At the other codes they stay in series, conducting, and the tt cutoff reads 4033 Hz against 4038 Hz without them. With one extension in each half, BOOST still shorts half of every stack, xm*_1 and xm*_8 stay the source-end and drain-end devices, and the charge-balance devices see the same half as before at codes of 16 and over.
+
+Figures of the long range at the ff corner's process and passives, from `signoff sim` runs of the trim, region and step benches on the circuit of this note before its commit (code 6 in both circuits):
+
+| Figure | Without the long range | With it |
 |---|---|---|
-| 1 | window centred on `vcm` (this note) | -0.030 V |
+| Least overdrive, 3.6 V, -40 C | -0.030 V | +0.022 V |
+| Cutoff, 3.6 V, 27 C trim, 105 C (ff_hot) | 3968 Hz | 3959 Hz |
+| Cutoff, 3.6 V and 3.0 V, -40 C | 4162, 4090 Hz | 4182, 4108 Hz |
+| Step-fit cutoff, 3.0 V, 27 C and 105 C | 4029, 3903 Hz | 4036, 3892 Hz |
+| `vf`-device drain margin, 3.0 V, 105 C | 339 mV | 259 mV |
+
+At tt and ss the codes stay in the normal range. Their cutoffs read 4033 and 4068 Hz against 4038 and 4074 Hz, and the least overdrive at tt, -40 C is 0.027 V as before.
+
+| Attempt | Change | Least overdrive at ff, 3.6 V, -40 C | Result |
+|---|---|---|---|
+| 1 | window centred on `vcm` | -0.030 V | missed |
+| 2 | every core device 1.4/20 in place of 1.6/20 (resistor stacks, generator diodes, bias core), β about 12.5% lower at every code | +0.024 V | not kept: the ss trim search at 27 C, 3.3 V ran out at entry 15 (code 56, 3873 Hz) with VF on the static ceiling, and at ss, 105 C, 3.0 V VF reached 4.09 V, the drain margin -354 mV and the step-fit cutoff 4373 Hz |
+| 3 | long range for codes under 16 (this section) | +0.022 V | met |
+
+Attempt 2 was first tried as 1.6/22, which the kit's continuous models do not cover: they end at 20.2 um for this device. Before attempt 3 was built, the resistor stacks alone at 1.4/20 stood in for it at the ff corner (+0.017 V at code 12, 270 mV of drain margin at 105 C, 3.0 V). Those runs were made with `signoff sim` in scratch copies and are not kept.
 
 ## Gain step after ready
 

@@ -4,7 +4,7 @@
 
 The resistor follows the saturated four-device circuit of "A study on the design of a new CMOS floating resistor and its application" (section II, equations 1 to 4). Two devices are gated by `vf` with their sources on the terminals (m1 on n1, m4 on n2), and two have their sources on `vsl` and their gates on the terminals (m3 on n1, m2 on n2). Mirrors return their currents so that the current drawn from n1 is I3 + I4 - I1 - I2 = β(VF - VSL - 2VT)(V1 - V2), and the square terms cancel. We call the latter the `vss` devices, after the paper, although their sources now sit on `vsl`.
 
-Each of the four devices is a stack of eight nfet_g5v0d10v5 of 1.6/20, the same stack as the VF generator's diodes, so R tracks β and VT. The `vf` stacks sit in isolated p-wells tied to the stack source. The `vss` stacks share one isolated p-well with their sources on `vsl`, the bottom of the VF generator's stack, which centres every terminal's linear window on `vcm` (design note *Bias and VF generator*, section Window centring). All four stacks thus have their body at their own source and share one effective β. The BOOST bypass switches of the `vss` stacks go to `vsl` as well, so the boosted current of the lower halves returns through the generator's sink.
+Each of the four devices is a stack of eight nfet_g5v0d10v5 of 1.6/20, the same stack as the VF generator's diodes, so R tracks β and VT. Two 1.6/11.2 devices sit in each stack as well, one in each half, and transmission gates on `dac4` and `dac5` short them at every code of 16 and over. Fast parts trim to codes under 16, where the extensions lengthen the stack 1.14 times to widen the window when cold (design note *Resistor window when cold*, section Long range for fast parts). The `vf` stacks sit in isolated p-wells tied to the stack source. The `vss` stacks share one isolated p-well with their sources on `vsl`, the bottom of the VF generator's stack, which centres every terminal's linear window on `vcm` (design note *Bias and VF generator*, section Window centring). All four stacks thus have their body at their own source and share one effective β. The BOOST bypass switches of the `vss` stacks go to `vsl` as well, so the boosted current of the lower halves returns through the generator's sink.
 
 The six returned currents take these paths:
 
