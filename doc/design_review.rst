@@ -305,7 +305,7 @@ Boost, Wake-up sequence, CI time).
        step at normal speed, and a TRIM of 40 clocks covered only 40 us of it, so ``out`` was still
        6.0 mV off at ``ready``. The ``vf`` step as BOOST ends (13 mV there) moves ``out`` by 0.2 mV.
      - blocks ``ready_error_mismatch``
-     - TRIM of 72 clocks, so ``ready`` rises 72 us after BOOST ends, inside the settling budget
+     - TRIM of 90 clocks, so ``ready`` rises 90 us after BOOST ends, inside the settling budget
      - the project row ``ready_error_mismatch`` (design note *Boosted settling at ss_cold*, attempt 4)
    * - 36
      - The sequencer's state register and outputs were cleared straight from ``por | ~en``, and ``en``

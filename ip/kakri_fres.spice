@@ -6,12 +6,10 @@
 * m1 and m4 each sit in an isolated p-well tied to the stack source
 * boost shorts the lower half of every stack, through a transmission gate
 * on the vf stacks, whose switch sources follow the signal
-* Codes under 16, which only fast parts trim to, open the range switches and
-* leave two 11.2 um extensions in each stack: beta falls by 160/182.4, the VF
-* generator's reference rises 1.3 times, so R stays put while S, the terminal's
-* window, grows 1.14 times where it is shortest (fast and cold). The
-* extensions sit inside the stack, one in each half, so xm*_1 and xm*_8 stay
-* the source-end and drain-end devices and boost still shorts half
+* Codes under 16, which fast parts trim to, open the range switches. The two
+* 11.2 um extensions then lengthen the stack 1.14 times while the VF generator's
+* reference rises 1.3 times, so R holds and the window widens where it is
+* narrowest. One sits in each half, so boost still shorts half the stack.
 xm1_8 x1 vf m1_7e n1 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xm1_et m1_7e vf m1_7 n1 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=11.2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xm1_7 m1_7 vf m1_6 n1 sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=20 ad=0.464 as=0.464 pd=3.78 ps=3.78

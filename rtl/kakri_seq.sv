@@ -12,7 +12,7 @@ module kakri_seq #(
     parameter int PRECHARGE_CYCLES = 12,
     parameter int JOIN_CYCLES = 15,
     parameter int BOOST_CYCLES = 120,
-    parameter int TRIM_CYCLES = 72
+    parameter int TRIM_CYCLES = 90
 ) (
     input  logic       clk,
     input  logic       en,

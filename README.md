@@ -31,11 +31,14 @@ quickly between telemetry bursts and raises `ready` once the output is valid.
 
 ## Results
 
-Figures from the sign-off run of commit 2f8a0a8 (`bash .ci/run` in a clean clone with an empty
+Figures from the sign-off run of commit 51f6bf6 (`bash .ci/run` in a clean clone with an empty
 HOME, 2026-12-26). The analog figures come from the schematic netlists in ngspice with all blocks on
 transistors (no layout is extracted yet). The logic figures come from Icarus and the OpenROAD flow.
-That run ended SIGNOFF OPEN, with both planted faults caught and the 152 Python tests passed. Every row that is built is met except the least overdrive at ff, -40 C,
-which stands in `signoff/pending` (below the table) with the rows of the parts not built yet. Noise is an estimate
+That run ended SIGNOFF FAIL, with both planted faults caught and the 152 Python tests passed. Every row that is built is met but one: one of the eight mismatch samples
+left 5.09 mV after `ready`, with the TRIM of 72 clocks of that commit. TRIM is now 90 clocks, which
+only moves `ready` 18 us later (design note *Resistor window when cold*), so the four rows of the
+error after `ready` below are those of 72 clocks. The rows of the parts not built yet stand in
+`signoff/pending` (below the table). Noise is an estimate
 from `.noise`. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives high) and
 ff_hot (ff, 3.6 V, 105 C, passives low); a blank cell is a corner where the row is not run. The
 logic rows run once, at the flow's own corners where they have any, and their figure stands in the
@@ -47,36 +50,36 @@ entries at the part's own process and passives, and it is then held over supply 
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Cutoff after trim (Hz) | 3600 to 4400 | 4038 | 4074 | 3968 | met |
-| Attenuation at 40 kHz (dB) | at least 37 | 42.2 | 41.9 | 43.1 | met |
-| THD, 0.8 Vpp at 1 kHz, worst of 8 mismatch samples (dB) | at least 46 (stretch 56) | 53.3 (others 58.7 to 62.4) | | | met, stretch missed |
-| Settling to 1% from enable, 0.5 V step from 1.90 to 1.40 V and back (us) | at most 250 (stretch 150) | 172.8 | 167.7 | 211.1 | met, stretch missed |
-| Settling to 1% from enable, 0.5 V step to 2.05 V and to 1.25 V (us), project row | at most 250 | 181.2 | 199.8 | 214.1 | met |
-| The same at ss, 105 C, 3.0 V (us), project row | at most 250 | | 208.0 | | met |
-| Output noise, 20 Hz to 20 kHz (uVrms) | at most 150 | 113.1 | 88.4 | 144.7 | met |
+| Cutoff after trim (Hz) | 3600 to 4400 | 4033 | 4068 | 3959 | met |
+| Attenuation at 40 kHz (dB) | at least 37 | 42.5 | 42.2 | 43.2 | met |
+| THD, 0.8 Vpp at 1 kHz, worst of 8 mismatch samples (dB) | at least 46 (stretch 56) | 53.8 (others 55.9 to 61.3) | | | met, stretch missed |
+| Settling to 1% from enable, 0.5 V step from 1.90 to 1.40 V and back (us) | at most 250 (stretch 150) | 174.2 | 169.7 | 211.4 | met, stretch missed |
+| Settling to 1% from enable, 0.5 V step to 2.05 V and to 1.25 V (us), project row | at most 250 | 182.6 | 200.7 | 214.4 | met |
+| The same at ss, 105 C, 3.0 V (us), project row | at most 250 | | 211.2 | | met |
+| Output noise, 20 Hz to 20 kHz (uVrms) | at most 150 | 113.4 | 88.8 | 149.3 | met |
 | Active supply current, `vdda` only (uA) | at most 50 | 29.3 | | | met |
-| Disabled supply current (nA) | at most 200 | | | 29.4 | met |
+| Disabled supply current (nA) | at most 200 | | | 33.1 | met |
 | Whole-circuit DC gain after `ready` | 0.98 to 1.02 | 0.996 | 0.997 | 0.996 | met |
-| The same at -40 C, tt and ff (project row) | 0.98 to 1.02 | 0.997 | | 0.996 | met |
-| Loop phase margin in the biquad (deg) | at least 50 | 76.6 | 76.6 | 75.6 | met |
-| Bias start-up (us) | at most 20 | 9.8 | 10.5 | 8.8 | met |
-| Cutoff before trim, middle code (Hz) | reported | 4207 | 3428 | 5211 | reported |
-| Cutoff after trim at ff, -40 C, 3.6 V and 3.0 V (Hz), project rows | 3600 to 4400 | | | 4162, 4090 | met |
-| Least overdrive of the resistor stacks, `vin` at 1.25 and 2.05 V, -40 C (V), project row | at least 0 | 0.027 | 0.083 (3.3 V) | -0.030 | met at tt and ss, missed at ff (pending) |
-| Least Vds - Vdsat of the resistor stacks' drain ends, same (V), project row | at least 0 | 0.699 | 0.644 (3.3 V) | 1.037 | met |
-| Distance of `out` from its settled level after `ready` (mV), project row | at most 5 | 0.87 | 0.63 | 3.60 | met |
-| The same, worst of 8 mismatch samples (mV), project row | at most 5 | 2.64 (others 0.18 to 1.47) | | | met |
-| The same after steps to 2.05 V and to 1.25 V (mV), project row | at most 5 | 2.45 | 2.13 | 4.36 | met |
-| The same at ss, 105 C, 3.0 V (mV), project row | at most 5 | | 2.40 | | met |
-| DC gain, 8 mismatch samples, project row | 0.98 to 1.02 | 0.989 to 1.003 | | | met |
+| The same at -40 C, tt and ff (project row) | 0.98 to 1.02 | 0.996 | | 0.996 | met |
+| Loop phase margin in the biquad (deg) | at least 50 | 76.4 | 76.3 | 75.4 | met |
+| Bias start-up (us) | at most 20 | 9.8 | 10.5 | 8.7 | met |
+| Cutoff before trim, middle code (Hz) | reported | 4201 | 3424 | 5204 | reported |
+| Cutoff after trim at ff, -40 C, 3.6 V and 3.0 V (Hz), project rows | 3600 to 4400 | | | 4182, 4108 | met |
+| Least overdrive of the resistor stacks, `vin` at 1.25 and 2.05 V, -40 C (V), project row | at least 0 | 0.027 | 0.083 (3.3 V) | 0.022 | met |
+| Least Vds - Vdsat of the resistor stacks' drain ends, same (V), project row | at least 0 | 0.700 | 0.645 (3.3 V) | 1.049 | met |
+| Distance of `out` from its settled level after `ready` (mV), project row | at most 5 | 0.96 | 0.61 | 3.62 | met |
+| The same, worst of 8 mismatch samples (mV), project row | at most 5 | 5.09 (others 0.05 to 3.76) | | | missed with TRIM of 72 clocks |
+| The same after steps to 2.05 V and to 1.25 V (mV), project row | at most 5 | 2.56 | 2.19 | 4.22 | met |
+| The same at ss, 105 C, 3.0 V (mV), project row | at most 5 | | 2.78 | | met |
+| DC gain, 8 mismatch samples, project row | 0.98 to 1.02 | 0.984 to 1.011 | | | met |
 | Distance of `out` from 1.65 V after `run` (V), project row | at most 0.5 | 0.27 | 0.27 | 0.28 | met |
-| Cutoff at 3.0 V, 27 C and 105 C, step fit with the pump (Hz), project row | 3600 to 4400 | 4001, 3844 | 3975, 3792 | 4029, 3903 | met |
+| Cutoff at 3.0 V, 27 C and 105 C, step fit with the pump (Hz), project row | 3600 to 4400 | 3994, 3836 | 3965, 3780 | 4035, 3892 | met |
 | Step-fit cutoff against AC cutoff (%), project row | at most 3 | 0.17 | | | met |
-| VF generator margin at 3.0 V, least of 27 C and 105 C (mV), project row | at least 100 | 1150 | 783 | 1409 | met |
-| `vf`-device drain margin at 3.0 V, least of 27 C and 105 C (mV), project row | at least 50 | 295 | 169 | 339 | met |
+| VF generator margin at 3.0 V, least of 27 C and 105 C (mV), project row | at least 100 | 1150 | 783 | 1290 | met |
+| `vf`-device drain margin at 3.0 V, least of 27 C and 105 C (mV), project row | at least 50 | 295 | 169 | 259 | met |
 | Largest `vfh`, ff at 3.6 V and vddl 1.98 V, -40 C and 105 C (V), project row | at most 5.5 | | | 5.23, 5.17 | met |
-| Negative noise contributions (% of the total), project row | at most 1 | 1e-09 | 3e-09 | 2e-06 | met |
-| Resistor current at zero volts (nA), project row | at most 5 | 0.58 | 0.58 | 0.15 | met |
+| Negative noise contributions (% of the total), project row | at most 1 | 8e-03 | 4e-02 | 7e-05 | met |
+| Resistor current at zero volts (nA), project row | at most 5 | 0.57 | 0.57 | 0.14 | met |
 | Resistor nonlinearity over 0.8 V (%), project row | at most 1 | 0.05 | 0.12 | 0.06 | met |
 | Sequencer testbench failures, RTL | 0 | 0 | | | met |
 | Sequencer outputs X or Z after power-up, RTL | 0 | 0 | | | met |
@@ -93,10 +96,11 @@ current counts `vdda` alone. `kakri_analog` also draws 6.4 uA from `vddl` at tt 
 clocked plates and the level shifters, `logic_supply_ua` of the supply bench in the same run), so
 the IP draws 35.7 uA in all against the specification's 50 uA.
 
-One project row is missed and stands in `signoff/pending`. At ff, -40 C the trimmed S is 0.75 V,
-under the 0.8 V input range, so even with the window centred the resistor devices at both ends of
-the range sit 30 mV under threshold; the cutoff and the transfer hold there (design note *Resistor
-window when cold*). A 0.5 V step that ends at an edge of the input range leaves `out` 0.4 V from
+Fast parts trim to codes under 16, and there every resistor stack is 1.14 times longer and I_VF 1.3
+times larger, so R stays put while the resistor's window widens. Without that range the trimmed
+window at ff, -40 C is 0.75 V, under the 0.8 V input range (design note *Resistor window when
+cold*). In that range the noise at ff_hot, 149.3 uVrms, sits close to its limit. It read 144.7
+uVrms without the range in the sign-off run of commit 2f8a0a8. A 0.5 V step that ends at an edge of the input range leaves `out` 0.4 V from
 rest, and BOOST ends after 120 clocks so that such a step settles in time at every corner (design
 note *Settling at the edges of the input range*).
 
@@ -163,12 +167,14 @@ is 3796 um2 and holds 190 cells (fill cells not counted), 1391 um2 of cell area.
 the pinned Python packages of `requirements.txt` and, from Debian's packages,
 any of ngspice, Icarus Verilog, Yosys, Magic, Netgen and KLayout that is
 missing; a tool still missing after that, OpenROAD and OpenROAD-flow-scripts included, fails the
-run). `.ci/run` took 64.8 minutes (3886 s: the `spec` check 3745 s, the planted faults 138 s, the
-Python tests beside them) on this project's 8-core machine in the run of 2f8a0a8, with nothing else
-running. The aim of 20 minutes is missed. The run folders span some 427 run-minutes, so a 2-core
-machine would need an estimated 160 to 215 minutes, over the 120-minute limit there.
-The aim is missed after three recorded attempts and stands as `ci_time` in `signoff/pending`
-(design note *CI time*); the two-core run (`taskset -c 0,1 bash .ci/run`) was not made.
+run). `.ci/run` took 65.9 minutes (3952 s: the `spec` check 3827 s, the planted faults 122 s, the
+Python tests beside them) on this project's 8-core machine in the run of 51f6bf6, with three
+single-thread scratch ngspice runs beside it for its first 57 minutes. The run of 2f8a0a8 took 3886 s
+with nothing else running. The aim of 20 minutes is missed. The run folders of 2f8a0a8 span some 427
+run-minutes, so a 2-core machine would need an estimated 160 to 215 minutes, over the 120-minute
+limit there. The aim is missed after three recorded attempts and stands as `ci_time` in
+`signoff/pending` (design note *CI time*); the two-core run (`taskset -c 0,1 bash .ci/run`) was not
+made.
 
 `make` on commit fd8e101, with its default eight jobs on this machine and nothing else running, ran
 all fifteen benches at tt in 980 s and exited 0. The only row it listed as missed is the stretch row

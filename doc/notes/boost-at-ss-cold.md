@@ -191,7 +191,7 @@ A `vf` that holds through the change of load would remove only 0.2 mV, so the VF
 unchanged. The step is set by the spread of both the boost legs and the normal legs (its variance
 is the sum of the two), so even four times the area in every boost leg would cut its spread by only
 a fifth, and would add gate capacitance to every mirror node that the legs join. We therefore let the filter
-finish that response before `ready` rises. `kakri_seq` now counts 72 clocks of TRIM in place of 40.
+finish that response before `ready` rises. `kakri_seq` then counted 72 clocks of TRIM in place of 40 (it counts 90 now, design note *Resistor window when cold*).
 `ready` rises 244 us after `en` (212 us before), 72 us after the end of BOOST, and still within the
 250 us settling budget. The step counts before it and the `out` waveform are unchanged, so settling
 and excursion stay where they were.

@@ -51,7 +51,7 @@ With the long range, `signoff sim` runs at the ff corner's process and passives,
 | ss | 0.094, 0.9987 | 0.319, 0.9988 | 0.532, 0.9989 | -0.126, 0.9987 | 0.067, 0.9991 | 0.182, 0.9994 |
 | ff | 0.022, 0.9991 | 0.212, 0.9991 | 0.449, 0.9991 | -0.083, 0.9989 | -0.038, 0.9991 | 0.188, 0.9994 |
 
-At 3.6 V every crossing meets. At 3.0 V the static state is capped: with the clock stopped `vfh` is released to `vdda` and VF cannot rise above about `vdda` - 0.1 V, so the window slides down, and the trim bench's AC cutoff at 105 C reads 3415 Hz at tt, 2892 Hz at ss and 3574 Hz at ff. With the pump running VF does not depend on `vdda`, and the step fits of `cutoff_low_supply` at 3.0 V and 105 C (3844 Hz at tt, 3792 Hz at ss in the sign-off run of 2f8a0a8, 3892 Hz at ff above) stand for that state. The region bench was not run with the pump running, so the least overdrive of the running state at 3.0 V is not measured. Least Vds - Vdsat stayed above 0.20 V at every crossing, and the static gain within 0.9987 to 0.9994. Without the long range the ff row read -0.030, 0.136, 0.352, -0.097, -0.041 and 0.103 V (the same command on commit 2f8a0a8's circuit).
+At 3.6 V every crossing meets. At 3.0 V the static state is capped: with the clock stopped `vfh` is released to `vdda` and VF cannot rise above about `vdda` - 0.1 V, so the window slides down, and the trim bench's AC cutoff at 105 C reads 3415 Hz at tt, 2892 Hz at ss and 3574 Hz at ff. With the pump running VF does not depend on `vdda`, and the step fits of `cutoff_low_supply` at 3.0 V and 105 C (3844 Hz at tt, 3792 Hz at ss in the sign-off run of 2f8a0a8, 3892 Hz at ff above) stand for that state. The region bench does not run the pump. For the running state at 3.0 V and -40 C, scratch transients of the whole circuit with the sequencer and the pump running from the clock (each corner's trimmed entry, `vin` held at 2.05 V and then at 1.25 V for 400 us each, the devices' Vgs - Vth read at the end of each hold) gave a least overdrive of 0.018 V at ff, 0.027 V at tt and 0.085 V at ss, with VF at 2.93, 2.96 and 3.05 V and `vfh` at 4.3 V. The running state at 3.0 V and 27 C or 105 C was not run this way. Least Vds - Vdsat stayed above 0.20 V at every crossing, and the static gain within 0.9987 to 0.9994. Without the long range the ff row read -0.030, 0.136, 0.352, -0.097, -0.041 and 0.103 V (the same command on commit 2f8a0a8's circuit).
 
 The centring loop's step response was taken in a scratch transient at ff_hot (generator and three resistors, `vcm` stepped by 10 mV in normal mode): `mid` follows in about 12 us from 10% to 90%, with no overshoot. The loop was not run as an AC loop-gain measurement.
 
@@ -80,6 +80,8 @@ At tt and ss the codes stay in the normal range. Their cutoffs read 4033 and 406
 | 1 | window centred on `vcm` | -0.030 V | missed |
 | 2 | every core device 1.4/20 in place of 1.6/20 (resistor stacks, generator diodes, bias core), β about 12.5% lower at every code | +0.024 V | not kept: the ss trim search at 27 C, 3.3 V ran out at entry 15 (code 56, 3873 Hz) with VF on the static ceiling, and at ss, 105 C, 3.0 V VF reached 4.09 V, the drain margin -354 mV and the step-fit cutoff 4373 Hz |
 | 3 | long range for codes under 16 (this section) | +0.022 V | met |
+
+The sign-off run of the long range's commit (51f6bf6) met every row but one. The extra devices change the order in which ngspice draws the mismatch, so the mismatch wake run drew eight new samples, and two of them left 26.8 and 27.2 mV at the end of BOOST, against at most 12.8 mV in the run of 2f8a0a8. One still held 5.09 mV at `ready` (`ready_error_mismatch`, limit 5), the other 3.76 mV. The nominal part moved by 0.3 mV only (8.91 against 8.61 mV at the end of BOOST at tt, in the normal range), so the larger steps come from the new draws. They are the spread of the boost and normal legs that the design note *Boosted settling at ss_cold* describes, which the TRIM interval must absorb. TRIM is now 90 clocks in place of 72, so `ready` rises 242 us after `en`, still inside the 250 us settling budget, and such a step decays for another 18 us before `ready`, with a time constant of about 63 us at that sample's fitted 3.74 kHz and Q of 0.75.
 
 Attempt 2 was first tried as 1.6/22, which the kit's continuous models do not cover: they end at 20.2 um for this device. Before attempt 3 was built, the resistor stacks alone at 1.4/20 stood in for it at the ff corner (+0.017 V at code 12, 270 mV of drain margin at 105 C, 3.0 V). Those runs were made with `signoff sim` in scratch copies and are not kept.
 

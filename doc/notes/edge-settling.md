@@ -13,7 +13,7 @@ Schematic netlists, trim found by the bench's own search. The first column is th
 | ff_hot | 273.4 us | 265.9 us | 214.1 us | 7.25 mV | 6.16 mV | 4.36 mV |
 | ss, 105 C, 3.0 V | 276.7 us | 181.8 us | 208.0 us | 6.59 mV | 2.97 mV | 2.40 mV |
 
-With BOOST at 120 clocks every corner settles in time and `ready` rises 224 us after `en` (226 us at ss, 105 C). The error after `ready` at ff_hot keeps 0.64 mV to its 5 mV limit.
+With BOOST at 120 clocks every corner settles in time. `ready` rose 224 us after `en` (226 us at ss, 105 C) with the TRIM of 72 clocks of that run, and rises 242 us after `en` with the present 90 (design note *Resistor window when cold*). The error after `ready` at ff_hot kept 0.64 mV to its 5 mV limit in that run.
 
 ## Where the late settling came from
 

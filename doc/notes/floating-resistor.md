@@ -98,7 +98,7 @@ The fres_dc testbench with eight mismatch samples at tt (`signoff sim signoff/ka
 | fres_nonlinearity_pct | 0.15 | 0.13 to 0.27 | 0.05 |
 | fres_boost_ratio_low | 1.996 | 1.989 to 2.005 | 0.005 |
 
-A step of 1 nA at node B moves `out` by about 3 mV once the filter has settled, so a step as large as the worst sample's 3.3 nA on the B terminal of R3 is worth about 10 mV against the 5 mV band at `ready`. The wake testbench showed 9.5 mV on the first circuit, so the legs' matching has not moved far. The filter makes up such a step at its normal speed, and the TRIM interval is now 72 clocks, which leaves at most 1.89 mV on the eight samples (design note *Boosted settling at ss_cold*, attempt 4). A larger area on the boost legs alone would cut the step's spread by only about a fifth, because the normal legs add as much. The testbench's earlier version did not print the step, so there is no signoff figure of the first circuit to compare.
+A step of 1 nA at node B moves `out` by about 3 mV once the filter has settled, so a step as large as the worst sample's 3.3 nA on the B terminal of R3 is worth about 10 mV against the 5 mV band at `ready`. The wake testbench showed 9.5 mV on the first circuit, so the legs' matching has not moved far. The filter makes up such a step at its normal speed, and a TRIM interval of 72 clocks left at most 1.89 mV on the eight samples of that time (design note *Boosted settling at ss_cold*, attempt 4). It is 90 clocks now (design note *Resistor window when cold*). A larger area on the boost legs alone would cut the step's spread by only about a fifth, because the normal legs add as much. The testbench's earlier version did not print the step, so there is no signoff figure of the first circuit to compare.
 
 In a scratch deck of the zero-volt operating points at tt (VF = 2.884 V, kit mismatch on, seeds 1 to 8, terminals together at 1.45, 1.65 and 1.85 V), the worst step over the eight seeds and both terminals was 7.3 nA, and the worst normal zero current 8.5 nA. The first circuit gave 7.6 nA and 10.8 nA in the same deck, so the per-leg cascodes and the second common gate remove the systematic part but not the spread. A 1 mV gate offset on one group at a time (same deck, no mismatch) gives the step sensitivity of each group, and dividing by the square root of its area ranks them.
 
