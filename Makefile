@@ -6,7 +6,7 @@ BENCHES := trim region step wake wake_edge wake_mismatch thd noise supply sleep 
 JOBS ?= $(shell nproc)
 SIM := build/signoff/sim
 
-.PHONY: all sim rtl test pytest signoff pending crossings window flow layout-picture clean
+.PHONY: all sim rtl test pytest signoff pending crossings window edge flow layout-picture clean
 
 all: sim
 
@@ -71,6 +71,21 @@ window:
 $(WINDOW)/%/status:
 	mkdir -p $(@D)
 	signoff sim $(CONFIG) trim region -j 1 --corner $(word 1,$(subst /, ,$*)) --at temp=$(word 3,$(subst /, ,$*)) \
+	    --at vdd=$(word 2,$(subst /, ,$*)) --at vddl=$(VDDL_$(word 2,$(subst /, ,$*))) --samples 0 \
+	    --out $(@D)/run > $(@D)/sim.log 2>&1; echo $$? > $@
+
+# The edge steps of the wake bench at the same 18 crossings, outside CI, one core each.
+EDGE := build/signoff/edge
+
+edge: rtl
+	rm -rf $(EDGE)
+	$(MAKE) --no-print-directory -j$(JOBS) $(WINDOW_CROSSINGS:%=$(EDGE)/%/status)
+	@echo "rows missed:"; grep -H "^row .*missed" $(WINDOW_CROSSINGS:%=$(EDGE)/%/sim.log) || echo "none"
+	python3 tb/window_table.py --edge $(WINDOW_CROSSINGS:%=$(EDGE)/%)
+
+$(EDGE)/%/status:
+	mkdir -p $(@D)
+	signoff sim $(CONFIG) wake_edge -j 1 --corner $(word 1,$(subst /, ,$*)) --at temp=$(word 3,$(subst /, ,$*)) \
 	    --at vdd=$(word 2,$(subst /, ,$*)) --at vddl=$(VDDL_$(word 2,$(subst /, ,$*))) --samples 0 \
 	    --out $(@D)/run > $(@D)/sim.log 2>&1; echo $$? > $@
 

@@ -16,6 +16,18 @@ xr2 a out vf vsl ibias_fres2 boost boostb pd pdb dac4 dac5 vdda vss kakri_fres
 xr3 a b vf vsl ibias_fres3 boost boostb pd pdb dac4 dac5 vdda vss kakri_fres
 xamp vcm b out ibias_opamp pd pdb vdda vss kakri_opamp
 
+* boost charge balance of A and B
+* As boost ends, every resistor terminal near vcm gives up some charge from its
+* stacks (about -37 fC at ff, 105 C, 3.0 V), and at B it goes straight to out.
+* These gate capacitors, inverted only while boosted like those in the resistors,
+* hand it back: two on B, two on A, which also takes three terminals.
+xbalb1 boostv b boostv vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xbalb2 boostv b boostv vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xbala1 boostv a boostv vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xbala2 boostv a boostv vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xbvp boostv boost vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbvn boostv boost vsl vsl sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * Cg, 18 units of 48.3 um, A to vss
 xcg1 a vss sky130_fd_pr__cap_mim_m3_1 w=48.3 l=48.3
 xcg2 a vss sky130_fd_pr__cap_mim_m3_1 w=48.3 l=48.3

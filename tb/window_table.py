@@ -1,12 +1,16 @@
-"""Table of the trim and region figures at each crossing that `make window` ran."""
+"""Table of the figures at each crossing that `make window` (trim and region) or `make edge`
+(wake_edge, with --edge) ran."""
 
 import math
 import re
 import sys
 from pathlib import Path
 
-COLUMNS = [("trim", "cutoff_hz"), ("region", "core_overdrive_min_v"), ("region", "core_saturation_min_v"),
-           ("region", "static_gain")]
+WINDOW_COLUMNS = [("trim", "cutoff_hz"), ("region", "core_overdrive_min_v"), ("region", "core_saturation_min_v"),
+                  ("region", "static_gain")]
+EDGE_COLUMNS = [("wake_edge", "code"), ("wake_edge", "settle_us"), ("wake_edge", "ready_us"),
+                ("wake_edge", "error_boost_end_mv"), ("wake_edge", "error_ready_mv"),
+                ("wake_edge", "error_after_ready_mv")]
 
 
 class TableError(Exception):
@@ -35,13 +39,13 @@ def bench_output(crossing, bench):
     return logs[0].read_text(errors="replace")
 
 
-def row(crossing):
+def row(crossing, columns=WINDOW_COLUMNS):
     """The crossing's name parts, the exit status of its run, and its figures, with a note for each one missing."""
     corner, vdd, temp = crossing.parts[-3:]
     status_file = crossing / "status"
     status = status_file.read_text().strip() if status_file.is_file() else "none"
     values, problems = [], []
-    for bench, name in COLUMNS:
+    for bench, name in columns:
         try:
             values.append(figure(bench_output(crossing, bench), name))
         except (TableError, OSError) as error:
@@ -50,16 +54,20 @@ def row(crossing):
     return [corner, vdd, temp, status], values, problems
 
 
-def main(crossings):
+def main(arguments):
+    columns = WINDOW_COLUMNS
+    if arguments[:1] == ["--edge"]:
+        columns, arguments = EDGE_COLUMNS, arguments[1:]
+    crossings = arguments
     if not crossings:
         print("error: window_table: no crossing given")
         return 1
-    heading = ["corner", "vdd", "temp", "exit"] + [name for _, name in COLUMNS]
+    heading = ["corner", "vdd", "temp", "exit"] + [name for _, name in columns]
     print("| " + " | ".join(heading) + " |")
     print("|" + "---|" * len(heading))
     problems = []
     for crossing in crossings:
-        names, values, missing = row(Path(crossing))
+        names, values, missing = row(Path(crossing), columns)
         cells = names + ["missing" if value is None else f"{value:.4g}" for value in values]
         print("| " + " | ".join(cells) + " |")
         problems += missing

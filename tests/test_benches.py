@@ -343,3 +343,38 @@ def test_wake_edge_bursts():
     assert result["gain"] == pytest.approx(1.0, abs=2e-3)
     with pytest.raises(measure.MeasureError):
         wake_post.figures({name: values[time < 900e-6] for name, values in record.items()}, 1.8, wake_post.EDGE_BURSTS)
+
+
+EDGE_OUTPUT = ("search at 27 C, 3.3 V: trim 7 5200.3 Hz, trim 3 4436.4 Hz, trim 1 4079.2 Hz\ntrim = 1\ncode = 6\n"
+               "settle_us = 255.415\nready_us = 244.254\nerror_boost_end_mv = 17.0626\nerror_ready_mv = 5.26646\n"
+               "error_after_ready_mv = 5.28513\n")
+
+
+def edge_crossing(root, text):
+    crossing = root / "ff_hot" / "3.0" / "105"
+    folder = crossing / "run" / "spec" / "wake_edge" / "ff_hot_temp_105.0_vdd_3.0_vddl_1.62"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+    (crossing / "status").write_text("1\n")
+    return crossing
+
+
+def test_edge_table_row(tmp_path, capsys):
+    crossing = edge_crossing(tmp_path, EDGE_OUTPUT)
+    names, values, problems = window_table.row(crossing, window_table.EDGE_COLUMNS)
+    assert names == ["ff_hot", "3.0", "105", "1"]
+    assert values == [6, 255.415, 244.254, 17.0626, 5.26646, 5.28513]
+    assert problems == []
+    assert window_table.main(["--edge", str(crossing)]) == 0
+    assert "| ff_hot | 3.0 | 105 | 1 | 6 | 255.4 |" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text", [
+    EDGE_OUTPUT.replace("settle_us = 255.415", "settle_us: not measured, the output is still outside the band"),
+    EDGE_OUTPUT.replace("code = 6\n", ""),
+    EDGE_OUTPUT + "error_after_ready_mv = 5.28513\n"])
+def test_edge_table_missing_or_garbled(tmp_path, text):
+    crossing = edge_crossing(tmp_path, text)
+    assert window_table.row(crossing, window_table.EDGE_COLUMNS)[2]
+    assert window_table.main(["--edge", str(crossing)]) == 1
+    assert window_table.main(["--edge"]) == 1
