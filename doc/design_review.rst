@@ -337,3 +337,9 @@ Boost, Wake-up sequence, CI time).
        response swings back through its level; ff_hot settles in 214 us
      - ``wake_edge`` rows at every corner and at ss, 105 C, 3.0 V (design note *Settling at the edges
        of the input range*)
+   * - 40
+     - Edge steps at ff, 105 C, 3.0 V settled in 255.4 us, from resistor charge left on A and B as
+       BOOST ends.
+     - blocks settling
+     - balance capacitors on A and B
+     - ``settling_edge_fast_low`` and ``make edge``

@@ -17,10 +17,10 @@ xr3 a b vf vsl ibias_fres3 boost boostb pd pdb dac4 dac5 vdda vss kakri_fres
 xamp vcm b out ibias_opamp pd pdb vdda vss kakri_opamp
 
 * boost charge balance of A and B
-* As boost ends, every resistor terminal near vcm gives up some charge from its
-* stacks (about -37 fC at ff, 105 C, 3.0 V), and at B it goes straight to out.
-* These gate capacitors, inverted only while boosted like those in the resistors,
-* hand it back: two on B, two on A, which also takes three terminals.
+* As boost ends, the resistor terminals near vcm lose charge from their stacks (R3's
+* about 37 fC each at ff, 105 C, 3.0 V), and at B it moves out at once. Gate capacitors
+* inverted only while boosted, like those in the resistors, hand it back. Two on B
+* and two on A were the best of the sizes tried at ff, tt and ss_cold.
 xbalb1 boostv b boostv vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xbalb2 boostv b boostv vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xbala1 boostv a boostv vsl sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78

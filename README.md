@@ -37,7 +37,12 @@ transistors (no layout is extracted yet). The logic figures come from Icarus and
 That run ended SIGNOFF FAIL, with both planted faults caught and the 152 Python tests passed. Every row that is built is met but one: one of the eight mismatch samples
 left 5.09 mV after `ready`, with the TRIM of 72 clocks of that commit. TRIM is now 90 clocks, which
 only moves `ready` 18 us later (design note *Resistor window when cold*), so the four rows of the
-error after `ready` below are those of 72 clocks. The rows of the parts not built yet stand in
+error after `ready` below are those of 72 clocks. The balance capacitors on A and B (commit be3478f)
+came after that run too. They change state only at the edges of `boost`, so they move the rows of the
+wake benches, and those rows below are of the circuit without them, except the two rows at ff, 105 C,
+3.0 V, which come from `make edge` on be3478f. The design note *Settling at the edges of the input
+range* gives the edge figures of that commit at 18 crossings, and the mismatch samples and the noise at
+ff_hot on it. The rows of the parts not built yet stand in
 `signoff/pending` (below the table). Noise is an estimate
 from `.noise`. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives high) and
 ff_hot (ff, 3.6 V, 105 C, passives low); a blank cell is a corner where the row is not run. The
@@ -56,6 +61,7 @@ entries at the part's own process and passives, and it is then held over supply 
 | Settling to 1% from enable, 0.5 V step from 1.90 to 1.40 V and back (us) | at most 250 (stretch 150) | 174.2 | 169.7 | 211.4 | met, stretch missed |
 | Settling to 1% from enable, 0.5 V step to 2.05 V and to 1.25 V (us), project row | at most 250 | 182.6 | 200.7 | 214.4 | met |
 | The same at ss, 105 C, 3.0 V (us), project row | at most 250 | | 211.2 | | met |
+| The same at ff, 105 C, 3.0 V (us), project row, `make edge` on be3478f | at most 250 | | | 211.4 | met |
 | Output noise, 20 Hz to 20 kHz (uVrms) | at most 150 | 113.4 | 88.8 | 149.3 | met |
 | Active supply current, `vdda` only (uA) | at most 50 | 29.3 | | | met |
 | Disabled supply current (nA) | at most 200 | | | 33.1 | met |
@@ -71,6 +77,7 @@ entries at the part's own process and passives, and it is then held over supply 
 | The same, worst of 8 mismatch samples (mV), project row | at most 5 | 5.09 (others 0.05 to 3.76) | | | missed with TRIM of 72 clocks |
 | The same after steps to 2.05 V and to 1.25 V (mV), project row | at most 5 | 2.56 | 2.19 | 4.22 | met |
 | The same at ss, 105 C, 3.0 V (mV), project row | at most 5 | | 2.78 | | met |
+| The same at ff, 105 C, 3.0 V (mV), project row, `make edge` on be3478f | at most 5 | | | 3.69 | met |
 | DC gain, 8 mismatch samples, project row | 0.98 to 1.02 | 0.984 to 1.011 | | | met |
 | Distance of `out` from 1.65 V after `run` (V), project row | at most 0.5 | 0.27 | 0.27 | 0.28 | met |
 | Cutoff at 3.0 V, 27 C and 105 C, step fit with the pump (Hz), project row | 3600 to 4400 | 3994, 3836 | 3965, 3780 | 4035, 3892 | met |
@@ -101,8 +108,10 @@ times larger, so R stays put while the resistor's window widens. Without that ra
 window at ff, -40 C is 0.75 V, under the 0.8 V input range (design note *Resistor window when
 cold*). In that range the noise at ff_hot, 149.3 uVrms, sits close to its limit. It read 144.7
 uVrms without the range in the sign-off run of commit 2f8a0a8. A 0.5 V step that ends at an edge of the input range leaves `out` 0.4 V from
-rest, and BOOST ends after 120 clocks so that such a step settles in time at every corner (design
-note *Settling at the edges of the input range*).
+rest. BOOST ends after 120 clocks, before the boosted response is over, and the normal poles carry
+that response on at half speed. As BOOST ends the resistor stacks leave charge on A and B, which two
+balance capacitors on each node hand back, so such a step settles in time at each of the 18
+crossings that `make edge` runs (design note *Settling at the edges of the input range*).
 
 The wake waveforms of that run (`python3 tb/plot_wake.py` on each corner's folder, not committed)
 show `out` leaving 1.65 V the right way in both bursts at every corner, with A between about 1.58
@@ -158,6 +167,7 @@ is 3796 um2 and holds 190 cells (fill cells not counted), 1391 um2 of cell area.
 | `make test` | runs the Python tests beside `signoff run signoff/kakri.toml`, then prints both results and `signoff/pending` |
 | `make crossings` | the runs outside CI at the crossings of the specification's ranges (design note *Runs outside CI*) |
 | `make window` | the trim and region benches at every crossing of process, supply and temperature, outside CI, and a table of their figures (design note *Resistor window when cold*) |
+| `make edge` | the wake bench's steps to the ends of the input range at the same crossings, outside CI, and a table of their figures (design note *Settling at the edges of the input range*) |
 | `python3 tb/plot_wake.py RUN PICTURE.png` | plots `out`, A, B, `vf`, `vfh` and the sequencer's edges of a wake run folder |
 | `python3 tb/logic.py --netlist FILE` | runs the sequencer's testbench on a gate-level netlist (sky130_fd_sc_hd cells, `PDK_ROOT` set) in place of the RTL |
 | `make flow` | runs `flow/run_flow.py` by hand, the OpenROAD flow of `kakri_seq` in `build/flow` and the logic testbench on its routed netlist |
